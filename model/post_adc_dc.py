@@ -1,0 +1,40 @@
+# ==============================================================================
+# post_adc_dc.py    endpoint linearity of the held-input conversions
+# ==============================================================================
+
+import os
+import sys
+
+from model import adc_record, measure
+from model.measure import MeasureError
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        record = adc_record.read_record(os.path.join(folder, "adc_dc.dat"),
+                                        adc_record.CONVERSION_COLUMNS)
+        results = adc_record.conversions(record, vdd)
+
+        # first conversion after reset is discarded
+        results = results[1:]
+        if len(results) < 8:
+            raise MeasureError(f"{len(results)} conversions after the first, 8 expected")
+        inputs = [vdiff for _, vdiff, _ in results]
+        codes = [code for _, _, code in results]
+        inl, gain, deviations = measure.endpoint_line(inputs, codes)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"post_adc_dc: {error}", file=sys.stderr)
+        return 1
+
+    for (instant, vdiff, code), deviation in zip(results, deviations):
+        print(f"conversion at {instant * 1e9:8.2f} ns  vdiff {vdiff * 1e3:8.2f} mV  "
+              f"code {code:4d}  ideal {measure.ideal_code(vdiff):4d}  deviation {deviation:+.2f} LSB")
+    print(f"inl_lsb = {inl:.4f}")
+    print(f"gain_err_pct = {gain:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,49 @@
+# ==============================================================================
+# post_adc_sine.py    sine fit and average power of the sine conversions
+# ==============================================================================
+
+import os
+import sys
+
+from model import adc_record, measure
+from model.measure import MeasureError
+
+SINE_HZ = 4.375e6
+SAMPLES = 16
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        conversion = adc_record.read_record(os.path.join(folder, "adc_sine.dat"),
+                                            adc_record.CONVERSION_COLUMNS)
+        supply = adc_record.read_record(os.path.join(folder, "adc_sine_power.dat"),
+                                        adc_record.POWER_COLUMNS)
+        results = adc_record.conversions(conversion, vdd)
+
+        # first conversion after reset is discarded
+        results = results[1:]
+        if len(results) < SAMPLES:
+            raise MeasureError(f"{len(results)} conversions after the first, {SAMPLES} expected")
+        results = results[:SAMPLES]
+        times = [instant for instant, _, _ in results]
+        codes = [code for _, _, code in results]
+        fit_err = measure.sine_fit_error(times, codes, SINE_HZ)
+
+        # whole conversions only: from the first kept sampling instant to the last
+        total, logic = adc_record.power(supply, adc_record.corner_volts(), times[0], times[-1])
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"post_adc_sine: {error}", file=sys.stderr)
+        return 1
+
+    for instant, vdiff, code in results:
+        print(f"conversion at {instant * 1e9:8.2f} ns  vdiff {vdiff * 1e3:8.2f} mV  code {code:4d}")
+    print(f"fit_err_lsb = {fit_err:.4f}")
+    print(f"power_mw = {total * 1e3:.4f}")
+    print(f"logic_power_mw = {logic * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
