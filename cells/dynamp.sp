@@ -1,0 +1,35 @@
+* ==============================================================================
+* dynamp.sp    dynamic amplifier with cascodes cut off in regeneration
+* ==============================================================================
+* The cascodes XM3 and XM4 follow NM3/NM4 of Fig. 17(c) in "A 14-bit 250 MS/s
+* pipelined ADC in 180 nm CMOS with a parasitic-optimised bootstrapped SHA and
+* low-cost foreground calibration", Section VI.B. They conduct while LAT is low
+* and are cut off once the latch fires, which takes the input pair's drain
+* capacitance off LP and LN and keeps the latch swing away from the inputs.
+* The long tail switch sets the integration current, so that LP and LN fall by
+* only a few hundred mV before LAT rises.
+
+.subckt dynamp INP INN LP LN CLKC LAT VDD VSS
+
+* ------------------------------------------------------------------------------
+* Input pair and tail switch
+* ------------------------------------------------------------------------------
+XM1   XN      INP     CS      VSS  sg13_lv_nmos w=6u   l=0.2u  ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XM2   XP      INN     CS      VSS  sg13_lv_nmos w=6u   l=0.2u  ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XM5   CS      CLKC    VSS     VSS  sg13_lv_nmos w=0.5u l=1u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ------------------------------------------------------------------------------
+* Cascodes
+* ------------------------------------------------------------------------------
+XM3   LN      LATB    XN      VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4   LP      LATB    XP      VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM8   LATB    LAT     VSS     VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM9   LATB    LAT     VDD     VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ------------------------------------------------------------------------------
+* Resets
+* ------------------------------------------------------------------------------
+XM6   LN      CLKC    VDD     VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM7   LP      CLKC    VDD     VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ends dynamp

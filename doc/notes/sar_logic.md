@@ -1,0 +1,123 @@
+# SAR logic
+
+## 1 Design
+
+sar_logic (rtl/sar_logic.sv) runs the thirteen-cycle conversion from CLK. A 4-bit count, clocked on the rising edge, holds the number of the current cycle. It idles at 12 while EN is low, so the cycle in which the registered EN (`run`) rises acts as a cycle 12. SAMPLE then rises at that cycle's falling edge and the first conversion gets the same two-period sampling window as every later one. Cycle 0 begins at the second rising edge of CLK after EN rises.
+
+The decisions, SAMPLE and the DAC bits are registered on the falling edge. The kit has rising-edge flip-flops only, so one sg13g2_inv_4 inverts CLK for all of these registers. UP_P and DOWN_P leave straight from their flip-flops and are not clock-gated, which keeps a gate delay out of the 0.7 ns path from the falling edge to the DAC inverters.
+
+Four sg13g2_lgcp_1 clock gates are instantiated in the RTL. Each latches its enable while CLK is low, so an enable decoded from the count of cycle n opens the gate for cycle n + 1. The gates are listed in the table below.
+
+| Gate | Output | Enabled in cycles | Clocks |
+|---|---|---|---|
+| clkc_gate | CLKC | 2 to 11 | comparator |
+| lsb_gate | lsb_clock | 11 | b0 register, on the falling edge |
+| dout_gate | dout_clock | 12 | DOUT, on the rising edge |
+| warmup_gate | warmup_clock | until READY, and while clearing after EN falls | READY counter and READY |
+
+COMP_N is not used by the logic. A decision with COMP_P high sets DOWN_P of that bit and clears UP_P, and COMP_P low sets UP_P.
+
+## 2 Ports
+
+The ports are those of the architecture, in the order below, which both SPICE wrappers keep with vectors written MSB first (UP_P8 to UP_P0).
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | in | 130 MHz clock |
+| RST_N | in | asynchronous reset, active low |
+| EN | in | enable, registered on the rising edge |
+| COMP_P, COMP_N | in | comparator decision from the SR latch |
+| SAMPLE, SAMPLE_B | out | sampling switch control and its complement |
+| CLKC | out | comparator clock, CLK gated to cycles 2 to 11 |
+| UP_P[8:0], DOWN_P[8:0] | out | DAC bits of the P side, both 0 in the VCM state |
+| DOUT[9:0] | out | offset-binary result, updated in cycle 12 |
+| DONE | out | high for cycle 12 |
+| READY | out | high from 320 rising edges after the one that registers EN high |
+
+## 3 Registers
+
+The logic holds 46 flip-flops, listed in the following table. The 21 behind clock gates are written once a conversion or stop once READY is high.
+
+| Register | Bits | Clock | Reset value |
+|---|---|---|---|
+| run | 1 | CLK rising | 0 |
+| cycle | 4 | CLK rising | 12 |
+| DONE | 1 | CLK rising | 0 |
+| SAMPLE | 1 | CLK falling | 0 |
+| UP_P, DOWN_P | 18 | CLK falling | 0 |
+| lsb (b0) | 1 | lsb_clock falling | 0 |
+| DOUT | 10 | dout_clock rising | 0 |
+| warmup | 9 | warmup_clock rising | 0 |
+| READY | 1 | warmup_clock rising | 0 |
+
+Reset release is not synchronised. Only `run` samples EN, and every other register waits for `run`, so a release close to a clock edge can only delay the first conversion by one cycle.
+
+## 4 Co-simulation wrapper
+
+benches/sar_cosim.sp defines `sar_cosim` around a d_cosim instance that runs $ROOT/build/cosim/sar_logic.vvp in Icarus (simulation="ivlng"). The Icarus shim takes the top module's inputs and then its outputs in declaration order, each vector MSB first, so the digital lists of the instance follow the port list of Section 2. The object is compiled with `-s sar_logic`, because the kit's Verilog file would otherwise add every kit cell as a further top module.
+
+The bridges and drivers are set as follows.
+
+| Part | Setting |
+|---|---|
+| adc_bridge on CLK, RST_N, EN, COMP_P, COMP_N | threshold 0.5 vdd, delay 1 ps |
+| d_cosim | delay 150 ps, standing for the flip-flop clock-to-output time at tt |
+| dac_bridge | 0 to vdd, 50 ps edges |
+| output drivers | sg13g2_buf_1 on every output, sg13g2_buf_4 on CLKC |
+| comparator load | one sg13g2_dfrbp_1 D input on each of COMP_P and COMP_N, clocked from inverted CLK |
+
+## 5 Synthesised netlist
+
+tools/synth_sar.tcl reads the RTL with read_slang and maps it onto sg13g2_stdcell with the typical Liberty (1.2 V, 25 C), keeping delay, hold, scan and tristate cells out. tools/sar_spice.py writes the JSON netlist as one SPICE subcircuit `sar_logic` with the kit's pin order and VDD and VSS as its last ports. The netlist needs no tie cells. Its cells are listed in the table below.
+
+| Cells | Count |
+|---|---|
+| sg13g2_dfrbpq_1 | 46 |
+| sg13g2_lgcp_1 | 4 |
+| sg13g2_inv_4 (falling-edge clock) | 1 |
+| combinational cells | 109 |
+| total, area 3333 um2 | 160 |
+
+benches/sar_gates.sp defines `sar_gates` with the ports of sar_cosim. It places the same output drivers as sar_cosim and an sg13g2_buf_2 on each of COMP_P and COMP_N, because COMP_P fans out to nineteen decision registers.
+
+Both outputs are built from the project root with a clean build/ as follows.
+
+```
+mkdir -p build/cosim
+iverilog -g2012 -o build/cosim/sar_logic.vvp -s sar_logic rtl/sar_logic.sv \
+    $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v \
+    $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
+yosys -q -c tools/synth_sar.tcl
+python3 tools/sar_spice.py build/synth/sar_logic.json build/synth/sar_logic.sp
+```
+
+Icarus prints "sorry: ifnone with an edge-sensitive path" for the kit's specify blocks. The kit models carry zero delays, and these lines do not change the result.
+
+## 6 Verification
+
+benches/sar_tb.sv drives sar_logic from an ideal comparator. The held input is taken when SAMPLE falls, and at each CLKC rise the model compares it with the DAC shift of the present UP_P and DOWN_P. Each phase of every cycle is checked against the expected SAMPLE, SAMPLE_B, CLKC, DONE, READY and DAC bits, DOUT against floor(Vdiff / LSB) + 512 clipped to 0 to 1023, and the counts of CLKC and SAMPLE pulses against the conversions done. The bench also drops EN in the middle of a conversion and checks the idle state, restarts and checks that READY waits again, and asserts reset from power-up and in the middle of a conversion. tests/test_sar_logic.py runs it on the RTL and, when built, on the synthesised netlist, and runs it on four RTL copies with a planted slip each, every one of which the bench must catch. The results are given in the following table.
+
+| Run | failures | unknown_outputs | codes checked |
+|---|---|---|---|
+| RTL | 0 | 0 | 36 |
+| synthesised netlist, kit Verilog models | 0 | 0 | 36 |
+
+The inputs include both ends (plus and minus 700 LSB), mid-scale (plus and minus 0.5 LSB) and the edges of the MSB and of the range, each at least 0.1 LSB from a code edge.
+
+## 7 Scratch runs in ngspice
+
+Both wrappers were run at tt in scratch decks outside signoff, with CLK at 130 MHz through 50 ohm with 100 ps edges, EN high, RST_N released at 0.75 periods, COMP_P and COMP_N from complementary 65 MHz sources through 50 ohm, 100 fF on UP_P8 and DOWN_P8 and 50 fF on CLKC. That pattern makes every even cycle a P decision, so the codes alternate between 682 and 341. The results are given in the following table, with times in periods from the start of the run unless marked.
+
+| Quantity | sar_cosim | sar_gates |
+|---|---|---|
+| SAMPLE high | 1.536 to 3.536, 14.536 to 16.536 | 1.549 to 3.548, 14.549 to 16.548 |
+| CLKC pulses in three conversions | 30, first at 4.04, tenth falling at 13.54 | 30, first at 4.03, tenth falling at 13.53 |
+| DONE high | 14.04 to 15.04 | 14.04 to 15.03 |
+| codes of conversions 0, 1, 2 | 682, 341, 682 | 682, 341, 682 |
+| CLK falling to an unloaded UP_P or DOWN_P port | 227 ps | 316 to 323 ps |
+| CLK falling to DOWN_P8 with 100 fF | 508 ps | 603 ps |
+| CLK rising to CLKC with 50 fF | 286 ps | 207 ps |
+| UP_P and DOWN_P of one bit both high | never | never |
+| logic supply, 2 to 41 periods | 28 uW (wrapper cells only) | 196 uW |
+
+The sar_gates run covers only three conversions, before READY, so the READY counter is still clocked in it. sar_logic_power.md gives an estimate of the steady state. A run of sar_gates at ss_cold over eight periods had not finished after 2232 s on one core and was stopped, so the falling-edge to DAC delay at ss_cold has not been measured on transistors. The slow Liberty (1.08 V, 125 C) gives about 0.24 ns for sg13g2_dfrbpq_1 at light load and 0.24 to 0.36 ns for sg13g2_buf_1 into 39 to 65 fF, so a sg13g2_buf_1 into the full array load of a high bit is likely to exceed the 0.7 ns budget. The drive of the output buffers must be chosen with the dac cell's input load.
