@@ -1,0 +1,159 @@
+// =============================================================================
+// sar_logic.sv    SAR conversion control
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module sar_logic (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       EN,
+    input  logic       COMP_P,
+    input  logic       COMP_N,
+    output logic       SAMPLE,
+    output logic       SAMPLE_B,
+    output logic       CLKC,
+    output logic [8:0] UP_P,
+    output logic [8:0] DOWN_P,
+    output logic [9:0] DOUT,
+    output logic       DONE,
+    output logic       READY
+);
+
+    localparam logic [3:0] LAST       = 4'd12;
+    localparam logic [8:0] READY_WAIT = 9'd320;
+
+    logic       run;
+    logic [3:0] cycle;
+    logic       lsb;
+    logic [8:0] warmup;
+
+    logic clkc_enable, lsb_enable, dout_enable, warmup_enable;
+    logic clock_b, lsb_clock, dout_clock, warmup_clock;
+
+    // -------------------------------------------------------------------------
+    // Cycle count
+    // -------------------------------------------------------------------------
+    // The count idles at LAST while EN is low, so the cycle in which run rises
+    // acts as a cycle 12 and the first conversion gets a full sampling window.
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            run   <= 1'b0;
+            cycle <= LAST;
+        end else begin
+            run <= EN;
+            if (!run)
+                cycle <= LAST;
+            else if (cycle == LAST)
+                cycle <= 4'd0;
+            else
+                cycle <= cycle + 4'd1;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Clock gates
+    // -------------------------------------------------------------------------
+    // Each kit gate latches its enable while CLK is low, so an enable set from
+    // the count of cycle n opens the gate for cycle n + 1.
+
+    assign clkc_enable   = run && cycle >= 4'd1 && cycle <= 4'd10;
+    assign lsb_enable    = run && cycle == 4'd10;
+    assign dout_enable   = run && cycle == 4'd11;
+    assign warmup_enable = run ? !READY : (READY || warmup != '0);
+
+    sg13g2_lgcp_1 clkc_gate   (.GCLK(CLKC),         .CLK(CLK), .GATE(clkc_enable));
+    sg13g2_lgcp_1 lsb_gate    (.GCLK(lsb_clock),    .CLK(CLK), .GATE(lsb_enable));
+    sg13g2_lgcp_1 dout_gate   (.GCLK(dout_clock),   .CLK(CLK), .GATE(dout_enable));
+    sg13g2_lgcp_1 warmup_gate (.GCLK(warmup_clock), .CLK(CLK), .GATE(warmup_enable));
+
+    // -------------------------------------------------------------------------
+    // Falling-edge clock
+    // -------------------------------------------------------------------------
+    // The kit has rising-edge flip-flops only. One shared inverter clocks every
+    // falling-edge register, where synthesis would otherwise give each its own.
+
+    sg13g2_inv_4 clock_invert (.Y(clock_b), .A(CLK));
+
+    // -------------------------------------------------------------------------
+    // Sampling
+    // -------------------------------------------------------------------------
+
+    always_ff @(posedge clock_b or negedge RST_N) begin
+        if (!RST_N)
+            SAMPLE <= 1'b0;
+        else
+            SAMPLE <= run && (cycle == LAST || cycle == 4'd0);
+    end
+
+    assign SAMPLE_B = ~SAMPLE;
+
+    // -------------------------------------------------------------------------
+    // DAC bits
+    // -------------------------------------------------------------------------
+    // UP_P and DOWN_P leave straight from these registers, so the DAC moves
+    // one clock-to-output after the falling edge. They are not clock-gated
+    // to keep the gate delay out of that path.
+
+    always_ff @(posedge clock_b or negedge RST_N) begin
+        if (!RST_N) begin
+            UP_P   <= '0;
+            DOWN_P <= '0;
+        end else if (!run || cycle == LAST) begin
+            UP_P   <= '0;
+            DOWN_P <= '0;
+        end else begin
+            for (int k = 0; k < 9; k++) begin
+                if (cycle == 4'(10 - k)) begin
+                    DOWN_P[k] <= COMP_P;
+                    UP_P[k]   <= !COMP_P;
+                end
+            end
+        end
+    end
+
+    // last decision, registered only
+    always_ff @(negedge lsb_clock or negedge RST_N) begin
+        if (!RST_N)
+            lsb <= 1'b0;
+        else
+            lsb <= COMP_P;
+    end
+
+    // -------------------------------------------------------------------------
+    // Result
+    // -------------------------------------------------------------------------
+
+    always_ff @(posedge dout_clock or negedge RST_N) begin
+        if (!RST_N)
+            DOUT <= '0;
+        else
+            DOUT <= {DOWN_P, lsb};
+    end
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            DONE <= 1'b0;
+        else
+            DONE <= run && cycle == 4'd11;
+    end
+
+    // -------------------------------------------------------------------------
+    // Ready after bias start-up
+    // -------------------------------------------------------------------------
+
+    always_ff @(posedge warmup_clock or negedge RST_N) begin
+        if (!RST_N) begin
+            warmup <= '0;
+            READY  <= 1'b0;
+        end else if (!run) begin
+            warmup <= '0;
+            READY  <= 1'b0;
+        end else begin
+            warmup <= warmup + 9'd1;
+            READY  <= warmup == READY_WAIT - 9'd1;
+        end
+    end
+
+endmodule
