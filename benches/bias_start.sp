@@ -84,23 +84,43 @@ meas tran pkb max ib from=$&trb to=14u
 meas tran pkc max ic from=$&trc to=14u
 
 let ok = 1
-if abs(ila/ifa - 1) > 0.01 | abs(ilb/ifb - 1) > 0.01 | abs(ilc/ifc - 1) > 0.01
+if tra < 0 | trb < 0 | trc < 0
   let ok = 0
-  echo "bias_start: reference current not settled at the end"
+  echo "bias_start: a trigger measure failed"
 end
-if tra < 0 | trb < 0 | trc < 0 | tsa < 0 | tsb < 0 | tsc < 0 | pka < 0 | pkb < 0 | pkc < 0
-  let ok = 0
-  echo "bias_start: a measure failed"
-end
+
+* A case whose current never started is a measured failure: its start time
+* is the whole window after the trigger, a lower bound, and its current the
+* one it ends with.
+let started = 1
 if ifa < 1e-6 | ifb < 1e-6 | ifc < 1e-6
-  let ok = 0
-  echo "bias_start: reference current did not start"
+  let started = 0
+  echo "bias_start: reference current did not start in every case"
+end
+if started = 1
+  if abs(ila/ifa - 1) > 0.01 | abs(ilb/ifb - 1) > 0.01 | abs(ilc/ifc - 1) > 0.01
+    let ok = 0
+    echo "bias_start: reference current not settled at the end"
+  end
+  if tsa < 0 | tsb < 0 | tsc < 0 | pka < 0 | pkb < 0 | pkc < 0
+    let ok = 0
+    echo "bias_start: a settling measure failed"
+  end
 end
 
 if ok = 1
-  let ta = (tsa - tra) * 1e6
-  let tb = (tsb - trb) * 1e6
-  let tc = (tsc - trc) * 1e6
+  let ta = (14u - tra) * 1e6
+  let tb = (14u - trb) * 1e6
+  let tc = (14u - trc) * 1e6
+  if ifa >= 1e-6
+    let ta = (tsa - tra) * 1e6
+  end
+  if ifb >= 1e-6
+    let tb = (tsb - trb) * 1e6
+  end
+  if ifc >= 1e-6
+    let tc = (tsc - trc) * 1e6
+  end
 
   * a current already inside the band when the supply reaches 95% counts as zero
   if ta < 0
@@ -126,17 +146,19 @@ if ok = 1
   if ifc * 1e6 < iref_ua
     let iref_ua = ifc * 1e6
   end
-  let over_pct = (pka/ifa - 1) * 100
-  if (pkb/ifb - 1) * 100 > over_pct
-    let over_pct = (pkb/ifb - 1) * 100
-  end
-  if (pkc/ifc - 1) * 100 > over_pct
-    let over_pct = (pkc/ifc - 1) * 100
-  end
   echo "t_start_a_us = $&ta"
   echo "t_start_b_us = $&tb"
   echo "t_start_c_us = $&tc"
-  echo "overshoot_pct = $&over_pct"
+  if started = 1
+    let over_pct = (pka/ifa - 1) * 100
+    if (pkb/ifb - 1) * 100 > over_pct
+      let over_pct = (pkb/ifb - 1) * 100
+    end
+    if (pkc/ifc - 1) * 100 > over_pct
+      let over_pct = (pkc/ifc - 1) * 100
+    end
+    echo "overshoot_pct = $&over_pct"
+  end
   echo "t_start_us = $&t_start_us"
   echo "iref_ua = $&iref_ua"
 end

@@ -33,14 +33,14 @@ XMTG  GATE PG   CTOP CTOP sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=
 XMTI  GIN  PGI  CTOP CTOP sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; boost gate of XMIN and XMCH
 
 * gate of XMTG
-XMPG  PG   GATE CTOP CTOP sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMKG  PG   SAMPLE BOT BOT sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMHG  PG   GATE BOT  BOT  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPG  PG   GATE CTOP CTOP sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns XMTG off while GATE is low, logic size
+XMKG  PG   SAMPLE BOT BOT sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns XMTG on with SAMPLE, logic size
+XMHG  PG   GATE BOT  BOT  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds PG at BOT once GATE is up, logic size
 
 * gate of XMTI, kicked by SK once BOT is released
-XMPI  PGI  GIN  CTOP CTOP sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMKI  PGI  SK   BOT  BOT  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMHI  PGI  GIN  BOT  BOT  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPI  PGI  GIN  CTOP CTOP sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns XMTI off while GIN is low, logic size
+XMKI  PGI  SK   BOT  BOT  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns XMTI on with SK, logic size
+XMHI  PGI  GIN  BOT  BOT  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds PGI at BOT once GIN is up, logic size
 
 * ------------------------------------------------------------------------------
 * Cascoded pull-downs
@@ -52,21 +52,21 @@ XMOG  XG   SAMPLE_B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=
 
 * GIN is also held low through the first phase of tracking (DLY high)
 XMCI  GIN  VDD  XI   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode, gate at VDD
-XMOI  XI   SAMPLE_B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMDI  XI   DLY  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMOI  XI   SAMPLE_B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMCI
+XMDI  XI   DLY  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic size
 
 * ------------------------------------------------------------------------------
 * Boost delay
 * ------------------------------------------------------------------------------
 * Only the first stage is slow, and only on its falling edge.
-XMD1P DLY  SAMPLE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMD1N DLY  SAMPLE VSS VSS sg13_lv_nmos w=0.15u l=4u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; about 2 ns into XCD at tt
-XCD   DLY  VSS  cap_cmim w=2.5u l=2.5u
-XMD2P SD   DLY  VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMD2N SD   DLY  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD3P SDB  SD   VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMD3N SDB  SD   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD4P SK   SDB  VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMD4N SK   SDB  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMD1P DLY  SAMPLE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; fast DLY rise at turn-off, logic size
+XMD1N DLY  SAMPLE VSS VSS sg13_lv_nmos w=0.15u l=4u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; about 2 ns into XCD at tt
+XCD   DLY  VSS  cap_cmim w=2.5u l=2.5u                                                           ; delay load of XMD1N
+XMD2P SD   DLY  VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic size
+XMD2N SD   DLY  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; logic size
+XMD3P SDB  SD   VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic size
+XMD3N SDB  SD   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; logic size
+XMD4P SK   SDB  VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; drives XMKI, logic size
+XMD4N SK   SDB  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; drives XMKI, logic size
 
 .ends bootstrap

@@ -15,11 +15,11 @@ XLAT  LP      LN      CLKC    LAT     COMP_P  COMP_N  VDD     VSS     latch
 * ------------------------------------------------------------------------------
 * Estimated wiring
 * ------------------------------------------------------------------------------
-CwOUTP   OUTP    VSS   3f
-CwOUTN   OUTN    VSS   3f
-CwLP     LP      VSS   2f
-CwLN     LN      VSS   2f
-CwLAT    LAT     VSS   3f
-CwCLKC   CLKC    VSS   2f
+CwOUTP   OUTP    VSS   3f ; estimate until extracted
+CwOUTN   OUTN    VSS   3f ; estimate until extracted
+CwLP     LP      VSS   2f ; estimate until extracted
+CwLN     LN      VSS   2f ; estimate until extracted
+CwLAT    LAT     VSS   3f ; estimate until extracted
+CwCLKC   CLKC    VSS   2f ; estimate until extracted
 
 .ends comp_core

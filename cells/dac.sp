@@ -11,8 +11,8 @@
 * Unit tree
 * ------------------------------------------------------------------------------
 .subckt dac_unit TOP A B
-XCA   TOP  A  cap_cmim w=1.14u l=1.14u
-XCB   TOP  B  cap_cmim w=1.14u l=1.14u
+XCA   TOP  A  cap_cmim w=1.14u l=1.14u ; minimum cap_cmim, about 2.1 fF
+XCB   TOP  B  cap_cmim w=1.14u l=1.14u ; matches XCA
 .ends dac_unit
 
 .subckt dac_u2 TOP A B
@@ -78,67 +78,67 @@ CwTOP TOP  VSS  10f                     ; estimated wiring
 * about 0.15 ns at ss_cold. Bits 0 to 2 use minimum devices. UBk is UPk inverted
 * in the VDD domain, so the B halves rest at VREFN.
 * bit 8
-XPA8  A8  DOWN8 VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=32 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNA8  A8  DOWN8 VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPU8  UB8 UP8   VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNU8  UB8 UP8   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPB8  B8  UB8   VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=32 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNB8  B8  UB8   VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPA8  A8  DOWN8 VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=32 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; 0.3u per 8 units
+XNA8  A8  DOWN8 VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.15u per 8 units
+XPU8  UB8 UP8   VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; quarter of XPB8
+XNU8  UB8 UP8   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; quarter of XNB8
+XPB8  B8  UB8   VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=32 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; 0.3u per 8 units
+XNB8  B8  UB8   VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.15u per 8 units
 * bit 7
-XPA7  A7  DOWN7 VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNA7  A7  DOWN7 VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPU7  UB7 UP7   VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNU7  UB7 UP7   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPB7  B7  UB7   VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNB7  B7  UB7   VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPA7  A7  DOWN7 VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; 0.3u per 8 units
+XNA7  A7  DOWN7 VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.15u per 8 units
+XPU7  UB7 UP7   VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; quarter of XPB7
+XNU7  UB7 UP7   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; quarter of XNB7
+XPB7  B7  UB7   VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; 0.3u per 8 units
+XNB7  B7  UB7   VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.15u per 8 units
 * bit 6
-XPA6  A6  DOWN6 VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNA6  A6  DOWN6 VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPU6  UB6 UP6   VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNU6  UB6 UP6   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPB6  B6  UB6   VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNB6  B6  UB6   VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPA6  A6  DOWN6 VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 0.3u per 8 units
+XNA6  A6  DOWN6 VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; 0.15u per 8 units
+XPU6  UB6 UP6   VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; quarter of XPB6
+XNU6  UB6 UP6   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; quarter of XNB6
+XPB6  B6  UB6   VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 0.3u per 8 units
+XNB6  B6  UB6   VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; 0.15u per 8 units
 * bit 5
-XPA5  A5  DOWN5 VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNA5  A5  DOWN5 VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPU5  UB5 UP5   VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNU5  UB5 UP5   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPB5  B5  UB5   VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNB5  B5  UB5   VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPA5  A5  DOWN5 VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 0.3u per 8 units
+XNA5  A5  DOWN5 VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; 0.15u per 8 units
+XPU5  UB5 UP5   VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; quarter of XPB5
+XNU5  UB5 UP5   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; quarter of XNB5
+XPB5  B5  UB5   VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 0.3u per 8 units
+XNB5  B5  UB5   VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; 0.15u per 8 units
 * bit 4
-XPA4  A4  DOWN4 VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNA4  A4  DOWN4 VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPU4  UB4 UP4   VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNU4  UB4 UP4   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPB4  B4  UB4   VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNB4  B4  UB4   VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPA4  A4  DOWN4 VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 0.3u per 8 units
+XNA4  A4  DOWN4 VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; 0.15u per 8 units
+XPU4  UB4 UP4   VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; smallest UB inverter, 2x the NMOS
+XNU4  UB4 UP4   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
+XPB4  B4  UB4   VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 0.3u per 8 units
+XNB4  B4  UB4   VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; 0.15u per 8 units
 * bit 3
-XPA3  A3  DOWN3 VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNA3  A3  DOWN3 VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPU3  UB3 UP3   VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNU3  UB3 UP3   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPB3  B3  UB3   VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNB3  B3  UB3   VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPA3  A3  DOWN3 VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 0.3u per 8 units
+XNA3  A3  DOWN3 VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; 0.15u per 8 units
+XPU3  UB3 UP3   VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; smallest UB inverter, 2x the NMOS
+XNU3  UB3 UP3   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
+XPB3  B3  UB3   VREFP VREFP sg13_lv_pmos w=0.3u l=0.13u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 0.3u per 8 units
+XNB3  B3  UB3   VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; 0.15u per 8 units
 * bit 2
-XPA2  A2  DOWN2 VREFP VREFP sg13_lv_pmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XNA2  A2  DOWN2 VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPU2  UB2 UP2   VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNU2  UB2 UP2   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPB2  B2  UB2   VREFP VREFP sg13_lv_pmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XNB2  B2  UB2   VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPA2  A2  DOWN2 VREFP VREFP sg13_lv_pmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
+XNA2  A2  DOWN2 VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
+XPU2  UB2 UP2   VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; smallest UB inverter, 2x the NMOS
+XNU2  UB2 UP2   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
+XPB2  B2  UB2   VREFP VREFP sg13_lv_pmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
+XNB2  B2  UB2   VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
 * bit 1
-XPA1  A1  DOWN1 VREFP VREFP sg13_lv_pmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XNA1  A1  DOWN1 VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPU1  UB1 UP1   VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNU1  UB1 UP1   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPB1  B1  UB1   VREFP VREFP sg13_lv_pmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XNB1  B1  UB1   VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPA1  A1  DOWN1 VREFP VREFP sg13_lv_pmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
+XNA1  A1  DOWN1 VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
+XPU1  UB1 UP1   VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; smallest UB inverter, 2x the NMOS
+XNU1  UB1 UP1   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
+XPB1  B1  UB1   VREFP VREFP sg13_lv_pmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
+XNB1  B1  UB1   VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
 * bit 0
-XPA0  A0  DOWN0 VREFP VREFP sg13_lv_pmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XNA0  A0  DOWN0 VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPU0  UB0 UP0   VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNU0  UB0 UP0   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPB0  B0  UB0   VREFP VREFP sg13_lv_pmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XNB0  B0  UB0   VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPA0  A0  DOWN0 VREFP VREFP sg13_lv_pmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
+XNA0  A0  DOWN0 VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
+XPU0  UB0 UP0   VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; smallest UB inverter, 2x the NMOS
+XNU0  UB0 UP0   VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
+XPB0  B0  UB0   VREFP VREFP sg13_lv_pmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
+XNB0  B0  UB0   VREFN VSS   sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
 
 .ends dac

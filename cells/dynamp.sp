@@ -14,22 +14,22 @@
 * ------------------------------------------------------------------------------
 * Input pair and tail switch
 * ------------------------------------------------------------------------------
-XM1   XN      INP     CS      VSS  sg13_lv_nmos w=6u   l=0.2u  ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XM2   XP      INN     CS      VSS  sg13_lv_nmos w=6u   l=0.2u  ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XM5   CS      CLKC    VSS     VSS  sg13_lv_nmos w=0.5u l=1u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM1   XN      INP     CS      VSS  sg13_lv_nmos w=6u   l=0.2u  ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; gm/ID about 16 at 24 uA (tt tables, L 0.13 and 0.25)
+XM2   XP      INN     CS      VSS  sg13_lv_nmos w=6u   l=0.2u  ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; matches XM1, about 1 mV offset after preamp gain
+XM5   CS      CLKC    VSS     VSS  sg13_lv_nmos w=0.5u l=1u    as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; long, about 50 uA at tt sets the integration rate
 
 * ------------------------------------------------------------------------------
 * Cascodes
 * ------------------------------------------------------------------------------
-XM3   LN      LATB    XN      VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM4   LP      LATB    XP      VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM8   LATB    LAT     VSS     VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM9   LATB    LAT     VDD     VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM3   LN      LATB    XN      VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, adds little capacitance to LN
+XM4   LP      LATB    XP      VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XM3
+XM8   LATB    LAT     VSS     VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; LATB inverter, logic size
+XM9   LATB    LAT     VDD     VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2x XM8
 
 * ------------------------------------------------------------------------------
 * Resets
 * ------------------------------------------------------------------------------
-XM6   LN      CLKC    VDD     VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM7   LP      CLKC    VDD     VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM6   LN      CLKC    VDD     VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; resets LN to within 5% of VDD in 450 ps at ss_hot
+XM7   LP      CLKC    VDD     VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XM6
 
 .ends dynamp

@@ -1,0 +1,67 @@
+# ==============================================================================
+# Makefile    build, test and sign off nevo-latch
+# ==============================================================================
+
+PYTHON    ?= python3
+PDK_ROOT  ?= /opt/pdk
+KIT_V     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CONFIG    := signoff/nevo_latch.toml
+
+export PDK_ROOT
+
+.PHONY: all build cosim synth test pytest signoff converter sine tables clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+build: cosim synth
+
+cosim: build/cosim/sar_logic.vvp
+
+synth: build/synth/sar_logic.sp
+
+build/cosim/sar_logic.vvp: rtl/sar_logic.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ -s sar_logic rtl/sar_logic.sv \
+	    $(KIT_V)/sg13g2_udp.v $(KIT_V)/sg13g2_stdcell.v 2>build/cosim/iverilog.log \
+	    || { cat build/cosim/iverilog.log; exit 1; }
+
+build/synth/sar_logic.json: rtl/sar_logic.sv tools/synth_sar.tcl
+	TMPDIR=/tmp yosys -q -c tools/synth_sar.tcl
+
+build/synth/sar_logic.sp: build/synth/sar_logic.json tools/sar_spice.py
+	$(PYTHON) tools/sar_spice.py $< $@
+
+# gm/ID tables in doc/gmid are generated and committed
+tables:
+	$(PYTHON) tools/gmid.py --out doc/gmid
+
+# ------------------------------------------------------------------------------
+# Test and sign-off
+# ------------------------------------------------------------------------------
+
+test: pytest signoff
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Whole converter at tt
+# ------------------------------------------------------------------------------
+
+converter: build
+	signoff sim $(CONFIG) adc_dc --corner tt
+
+sine: build
+	signoff sim $(CONFIG) adc_sine --corner tt
+
+clean:
+	rm -rf build

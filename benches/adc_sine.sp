@@ -1,0 +1,101 @@
+* adc_sine: whole converter on transistors, synthesised logic, near-Nyquist sine
+* ==============================================================================
+* adc_sine.sp    sine conversions, fit error and average power
+* ==============================================================================
+
+.include cells/nevo_latch.sp
+.include benches/sar_gates.sp
+
+.param period = {1/fclk}
+.param step = {13*period}
+
+* --------------------------------------------------------------------------
+* Supplies and references
+* --------------------------------------------------------------------------
+* The logic has its own supply so that its power can be reported apart.
+
+VDD   vdd        0 {vdd}
+VDDL  vddl       0 {vdd}
+VREFP vrefp_src  0 {vrefp}
+VREFN vrefn_src  0 {vrefn}
+RREFP vrefp_src  vrefp 10
+RREFN vrefn_src  vrefn 10
+
+* --------------------------------------------------------------------------
+* Clock, enable and reset
+* --------------------------------------------------------------------------
+* EN is high from the operating point on, so the bias starts settled. Reset
+* is released in the low half of the first period.
+
+VCLK  clk_src 0 PULSE(0 {vdd} 0 100p 100p {period/2-100p} {period})
+RCLK  clk_src clk 50
+VEN   en_src  0 {vdd}
+REN   en_src  en 50
+VRST  rst_src 0 PWL(0 0 {0.75*period} 0 {0.75*period+100p} {vdd})
+RRST  rst_src rst_n 50
+
+* --------------------------------------------------------------------------
+* Sine input
+* --------------------------------------------------------------------------
+* 4.375 MHz at 10 MS/s is 7 cycles in 16 samples. -1 dBFS is 0.713 V peak
+* differential. The phase puts no sample on a zero crossing.
+
+.param fin = {fclk/13*7/16}
+.param amplitude = {0.8*pow(10, -1/20)}
+.param phase = 20
+
+VINP inp_src 0 SIN({vcm} {amplitude/2} {fin} 0 0 {phase})
+VINN inn_src 0 SIN({vcm} {-amplitude/2} {fin} 0 0 {phase})
+RINP  inp_src inp 50
+RINN  inn_src inn 50
+
+* --------------------------------------------------------------------------
+* Converter and logic
+* --------------------------------------------------------------------------
+
+XADC inp inn vrefp vrefn en sample sample_b clkc
++ up8 up7 up6 up5 up4 up3 up2 up1 up0
++ down8 down7 down6 down5 down4 down3 down2 down1 down0
++ comp_p comp_n vdd 0 nevo_latch
+
+XSAR clk rst_n en comp_p comp_n sample sample_b clkc
++ up8 up7 up6 up5 up4 up3 up2 up1 up0
++ down8 down7 down6 down5 down4 down3 down2 down1 down0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready
++ vddl 0 sar_gates
+
+* --------------------------------------------------------------------------
+* Run
+* --------------------------------------------------------------------------
+* Seventeen conversions: the first after reset is discarded by the post script.
+* The step is bounded at 250 ps rather than at the print step, which ngspice
+* would otherwise take as the largest step. reltol is the simulator's default
+* here because the kit-cell logic makes a run at 1e-4 take over two CPU-hours.
+
+.option reltol=1e-3
+
+.tran 100p {2*period+17*step+period} 0 250p
+
+.control
+save v(sample) v(done) v(inp_src) v(inn_src)
++ v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ i(vdd) i(vddl) i(vrefp) i(vrefn)
++ @n.xadc.xbias.xm6.nsg13_lv_nmos[ids]
+run
+
+* bias reference at reset release against the end of the run
+let ibias = @n.xadc.xbias.xm6.nsg13_lv_nmos[ids]
+let last = length(ibias) - 1
+let bias_ua = ibias[0] * 1e6
+let bias_settle_pct = 100 * abs(ibias[0] - ibias[last]) / ibias[last]
+echo "bias_ua = $&bias_ua"
+echo "bias_settle_pct = $&bias_settle_pct"
+
+let vdiff = v(inp_src) - v(inn_src)
+set wr_vecnames
+set wr_singlescale
+wrdata adc_sine.dat v(sample) v(done) vdiff v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+wrdata adc_sine_power.dat i(vdd) i(vddl) i(vrefp) i(vrefn)
+.endc
+
+.end

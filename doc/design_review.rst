@@ -1,0 +1,121 @@
+==================================
+nevo-latch design review findings
+==================================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it at the worst corner and reported only
+faults that they could show. The table below keeps each finding with the fix
+taken into the design and the bench that covers it. Every bench named here runs
+in CI through ``signoff run signoff/nevo_latch.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Preamplifier on while sampling: 10 to 14 fC of input-dependent gate
+       charge of the 10 x 0.8 um pair lands on the floating top plates, an
+       S-shaped error of 5 to 8 mV (INL 1.8 to 3.5 LSB, SNDR 47 to 52 dB).
+     - high
+     - The preamplifier tail is off and its common source is pulled to VDD
+       while SAMPLE is high, so the pair is in cut-off at the sampling instant.
+       Top-plate capacitance present then is held to 3% of the array.
+     - fe_linearity (resid_lsb, parasitic_pct), adc_dc (conversion_inl,
+       conversion_gain) at every corner, adc_sine (conversion_sine) at tt
+   * - 2
+     - VCM switch at ss_cold: a switch conducting at 0.65 V has almost no gate
+       drive, sits in the return path of every bit step and leaves the b8 step
+       tens of mV off (missing codes near 256 and 768).
+     - high
+     - The VCM state is half of every unit at VREFP and half at VREFN, each
+       half a minimum cap_cmim driven by an inverter between VREFP and VREFN.
+       No switch conducts at 0.65 V.
+     - dac_step at every corner, adc_dc at ss_cold
+   * - 3
+     - DAC reach at ff_hot: with the array at cap_bcs and 5.5% of top-plate
+       parasitics the reach drops below 0.95 of full scale, so endpoints at
+       0.95 clip (gain error 5.14%, INL 2.1 LSB).
+     - high
+     - Top-plate capacitance at the sampling instant at most 3% of the array
+       at cap_bcs. adc_dc holds its inputs within plus and minus 0.9 of full
+       scale.
+     - adc_dc at ff_hot, fe_linearity (parasitic_pct) at every corner
+   * - 4
+     - CI time: a 512-cycle wait after EN makes adc_sine 720 cycles long and
+       past the time-out of one run.
+     - high
+     - Conversions start with the first cycle 0 after EN. READY flags the bias
+       start-up 320 cycles later and no bench waits for it.
+     - adc_sine at tt, timed in doc/ci_time.rst
+   * - 5
+     - Bit cycle at the slow corner: flip-flop, break-before-make gate and
+       buffer take 0.87 ns, and the MSB step leaves 0.9 to 1.4 LSB at the next
+       decision.
+     - medium
+     - No break-before-make gate. DAC bits leave the flip-flops through at most
+       one kit buffer. DAC step time constant at most 0.25 ns.
+     - dac_step at ss_cold (kit-cell drivers), adc_dc at ss_cold
+   * - 6
+     - Logic power: 50 flip-flops clocked at 130 MHz take about 210 uW.
+     - medium
+     - Registers written once a conversion sit behind kit clock gates. The
+       logic is supplied apart in the power bench.
+     - adc_sine (power_mw, logic_power_mw printed apart)
+   * - 7
+     - Bootstrap stress at ff_hot: the boosted gate reaches about 2.3 V and a
+       plain gate pull-down sees 2.37 V across it.
+     - medium
+     - Gate to VDD first and boost after, and a cascode with its gate at VDD in
+       the pull-down. Every device stays within 1.65 V.
+     - boot_stress (vmax_v) at every corner
+   * - 8
+     - Preamplifier at ss_hot: the constant-gm tail rises with temperature, the
+       load drop reaches 0.57 V, and the dynamic amplifier's pair sits at its
+       threshold.
+     - medium
+     - Load drop at most 0.35 V at ss_hot, output common mode at least 0.73 V
+       at every corner, tail at most 100 uA at ff_hot.
+     - preamp_op (gain, tail_ua, vocm_v, tau_ns) at every corner, comp_tdec at
+       ss_hot
+   * - 9
+     - Power-up with EN high: a start-up that needs the EN edge passes a bench
+       that raises EN late, then stays at zero current at a real power-up.
+     - medium
+     - bias_start ramps the supply in 100 ns and in 10 us with EN high from the
+       start, and raises EN once with the supply up.
+     - bias_start (startup_time, startup_current) at every corner
+
+2 Findings of the second review
+===============================
+
+A second reading of the plan found the case below. It held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Converter benches that raise EN at the start finish before the bias
+       has settled (up to 2 us against 0.8 and 1.6 us of run), so a correct
+       converter may fail, and the power figure is read with the bias and
+       preamplifier below their final current.
+     - medium
+     - adc_dc and adc_sine start from an operating point with EN high and
+       RST_N low, so the bias is settled at time zero. Each prints the bias
+       reference current at the start of the run against a row, discards the
+       first conversion after reset, and averages power over whole
+       conversions after it.
+     - adc_dc and adc_sine (bias_ua, own row adc_bias)
