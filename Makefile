@@ -59,9 +59,11 @@ signoff: build
 
 converter: build
 	signoff sim $(CONFIG) adc_dc --corner tt
+	@cat build/signoff/nevo_latch.sim.adc_dc/spec/adc_dc/tt/post.log
 
 sine: build
 	signoff sim $(CONFIG) adc_sine --corner tt
+	@cat build/signoff/nevo_latch.sim.adc_sine/spec/adc_sine/tt/post.log
 
 clean:
 	rm -rf build

@@ -93,6 +93,11 @@ XSAR clk rst_n en comp_p comp_n sample sample_b clkc
 * --------------------------------------------------------------------------
 * Run
 * --------------------------------------------------------------------------
+* The top plates float while SAMPLE is low and the SR latch has two states,
+* so both get a start state. Without it the operating point fails at ss_cold.
+
+.ic v(xadc.topp)={vcm} v(xadc.topn)={vcm} v(comp_p)=0 v(comp_n)={vdd}
+
 * Nine conversions: the first after reset is discarded by the post script.
 * The step is bounded at 250 ps rather than at the print step, which ngspice
 * would otherwise take as the largest step.

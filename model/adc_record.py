@@ -94,6 +94,16 @@ def conversions(record, vdd):
     return result
 
 
+def kept_conversions(folder, name, count):
+    """The first count conversions after the one that follows reset, which is discarded."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    record = read_record(os.path.join(folder, name), CONVERSION_COLUMNS)
+    results = conversions(record, vdd)[1:]
+    if len(results) < count:
+        raise MeasureError(f"{len(results)} conversions after the first, {count} expected")
+    return results[:count]
+
+
 def power(record, volts, start_s, stop_s):
     """Average power drawn from the supplies and references over [start_s, stop_s].
 

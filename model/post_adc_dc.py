@@ -8,19 +8,13 @@ import sys
 from model import adc_record, measure
 from model.measure import MeasureError
 
+CONVERSIONS = 8
+
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        record = adc_record.read_record(os.path.join(folder, "adc_dc.dat"),
-                                        adc_record.CONVERSION_COLUMNS)
-        results = adc_record.conversions(record, vdd)
-
-        # first conversion after reset is discarded
-        results = results[1:]
-        if len(results) < 8:
-            raise MeasureError(f"{len(results)} conversions after the first, 8 expected")
+        results = adc_record.kept_conversions(folder, "adc_dc.dat", CONVERSIONS)
         inputs = [vdiff for _, vdiff, _ in results]
         codes = [code for _, _, code in results]
         inl, gain, deviations = measure.endpoint_line(inputs, codes)

@@ -15,18 +15,9 @@ SAMPLES = 16
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        conversion = adc_record.read_record(os.path.join(folder, "adc_sine.dat"),
-                                            adc_record.CONVERSION_COLUMNS)
+        results = adc_record.kept_conversions(folder, "adc_sine.dat", SAMPLES)
         supply = adc_record.read_record(os.path.join(folder, "adc_sine_power.dat"),
                                         adc_record.POWER_COLUMNS)
-        results = adc_record.conversions(conversion, vdd)
-
-        # first conversion after reset is discarded
-        results = results[1:]
-        if len(results) < SAMPLES:
-            raise MeasureError(f"{len(results)} conversions after the first, {SAMPLES} expected")
-        results = results[:SAMPLES]
         times = [instant for instant, _, _ in results]
         codes = [code for _, _, code in results]
         fit_err = measure.sine_fit_error(times, codes, SINE_HZ)

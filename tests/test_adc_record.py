@@ -24,7 +24,8 @@ def _write_record(path, codes, vdiffs, glitch_bit=None):
     for t in times:
         index = min(int(t // (13 * PERIOD)), len(codes) - 1)
         phase = (t % (13 * PERIOD)) / PERIOD
-        columns["sample"].append(VDD if phase < 1.5 else 0.0)
+        # SAMPLE falls through VDD/2 at 1.5 periods on a 0.1-period ramp
+        columns["sample"].append(VDD * min(1.0, max(0.0, 0.5 + (1.5 - phase) / 0.1)))
         columns["done"].append(VDD if 12 <= phase < 13 else 0.0)
         columns["vdiff"].append(vdiffs[index])
         shown = codes[index] if phase >= 12 else 0

@@ -1,0 +1,112 @@
+# ==============================================================================
+# test_post.py    post scripts of the whole-converter benches
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from model import measure, post_adc_dc
+from tests.test_adc_record import _write_record
+
+INPUTS = [0.0, -0.72, -0.5137, -0.3071, -0.1013, 0.1029, 0.3087, 0.5143, 0.72]
+
+
+def _figures(text):
+    figures = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name] = float(value)
+    return figures
+
+
+def test_post_adc_dc_ideal_codes(tmp_path, monkeypatch, capsys):
+    codes = [measure.ideal_code(v) for v in INPUTS]
+    _write_record(tmp_path / "adc_dc.dat", codes, INPUTS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post_adc_dc.main() == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["inl_lsb"] < 1.0
+    assert abs(figures["gain_err_pct"]) < 0.2
+
+
+def test_post_adc_dc_discards_first_and_sees_gain(tmp_path, monkeypatch, capsys):
+    # a first conversion far off the line must not count
+    codes = [1023] + [round(v / measure.LSB_V * 1.03 + 512) for v in INPUTS[1:]]
+    _write_record(tmp_path / "adc_dc.dat", codes, INPUTS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post_adc_dc.main() == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["gain_err_pct"] == pytest.approx(3.0, abs=0.2)
+    assert figures["inl_lsb"] < 1.0
+
+
+def test_post_adc_dc_fails_without_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post_adc_dc.main() == 1
+    assert "inl_lsb" not in capsys.readouterr().out
+
+
+def test_post_adc_dc_fails_with_too_few_conversions(tmp_path, monkeypatch, capsys):
+    codes = [measure.ideal_code(v) for v in INPUTS[:5]]
+    _write_record(tmp_path / "adc_dc.dat", codes, INPUTS[:5])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post_adc_dc.main() == 1
+    assert "inl_lsb" not in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Sine
+# ------------------------------------------------------------------------------
+
+def _sine_case(tmp_path, bad_code=None):
+    from model import post_adc_sine
+    period = 1 / 130e6
+    instants = 1.5 * period + 13 * period * np.arange(17)
+    vdiffs = 0.713 * np.sin(2 * np.pi * 4.375e6 * instants + 0.35)
+    codes = [measure.ideal_code(v) for v in vdiffs]
+    if bad_code is not None:
+        codes[bad_code] += 9
+    _write_record(tmp_path / "adc_sine.dat", codes, list(vdiffs))
+    times = np.linspace(0, instants[-1] + 13 * period, 500)
+    with open(tmp_path / "adc_sine_power.dat", "w") as handle:
+        handle.write(" time i(vdd) i(vddl) i(vrefp) i(vrefn)\n")
+        for t in times:
+            handle.write(f" {t:.9e} -1.0e-04 -1.0e-04 -2.0e-05 2.0e-05\n")
+    return post_adc_sine
+
+
+def test_post_adc_sine_fit_and_power(tmp_path, monkeypatch, capsys):
+    post_adc_sine = _sine_case(tmp_path)
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2"),
+                        ("SIGNOFF_VREFP", "1.05"), ("SIGNOFF_VREFN", "0.25")):
+        monkeypatch.setenv(name, value)
+    assert post_adc_sine.main() == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["fit_err_lsb"] < 1.0
+    expected_mw = (1.2 * 200e-6 + 1.05 * 20e-6 - 0.25 * 20e-6) * 1e3
+    assert figures["power_mw"] == pytest.approx(expected_mw, rel=1e-3)
+    assert figures["logic_power_mw"] == pytest.approx(0.12, rel=1e-3)
+
+
+def test_post_adc_sine_sees_one_bad_code(tmp_path, monkeypatch, capsys):
+    post_adc_sine = _sine_case(tmp_path, bad_code=6)
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2"),
+                        ("SIGNOFF_VREFP", "1.05"), ("SIGNOFF_VREFN", "0.25")):
+        monkeypatch.setenv(name, value)
+    assert post_adc_sine.main() == 0
+    assert _figures(capsys.readouterr().out)["fit_err_lsb"] > 6.0
+
+
+def test_post_adc_sine_fails_without_power_record(tmp_path, monkeypatch, capsys):
+    post_adc_sine = _sine_case(tmp_path)
+    (tmp_path / "adc_sine_power.dat").unlink()
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2"),
+                        ("SIGNOFF_VREFP", "1.05"), ("SIGNOFF_VREFN", "0.25")):
+        monkeypatch.setenv(name, value)
+    assert post_adc_sine.main() == 1
+    assert "power_mw" not in capsys.readouterr().out

@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# plots.py    datasheet plots from bench records and gm/ID tables
+# ==============================================================================
+"""Draw the datasheet's figures into doc/img/.
+
+    python3 tools/plots.py --sine RUN_FOLDER --dc RUN_FOLDER [--out doc/img]
+
+RUN_FOLDER is a bench's run folder at one corner (it holds adc_sine.dat or
+adc_dc.dat). The gm/ID figure is drawn from doc/gmid/.
+"""
+
+import argparse
+import csv
+import os
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from model import adc_record, measure  # noqa: E402
+
+SINE_HZ = 4.375e6
+VDD_TT = 1.2
+
+
+def _figure():
+    fig, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    axis.grid(True, alpha=0.3)
+    return fig, axis
+
+
+def _note(axis, text):
+    axis.text(0.01, 0.01, text, transform=axis.transAxes, fontsize=7, color="0.4",
+              va="bottom")
+
+
+# ------------------------------------------------------------------------------
+# Sine conversions
+# ------------------------------------------------------------------------------
+
+def plot_sine(folder, out):
+    record = adc_record.read_record(os.path.join(folder, "adc_sine.dat"),
+                                    adc_record.CONVERSION_COLUMNS)
+    results = adc_record.conversions(record, VDD_TT)[1:17]
+    times = np.array([instant for instant, _, _ in results])
+    codes = np.array([code for _, _, code in results])
+    amplitude, phase, offset, residuals = measure.sine_fit(times, codes, SINE_HZ)
+    dense = np.linspace(times[0], times[-1], 400)
+    fig, axis = _figure()
+    axis.plot(dense * 1e9, offset + amplitude * np.sin(2 * np.pi * SINE_HZ * dense + phase),
+              color="0.6", label="fitted sine")
+    axis.plot(times * 1e9, codes, "o", color="C0", label="codes")
+    axis.set_xlabel("sampling instant (ns)")
+    axis.set_ylabel("code")
+    axis.set_title(f"4.375 MHz, -1 dBFS at 10 MS/s: largest fit error "
+                   f"{np.max(np.abs(residuals)):.2f} LSB", fontsize=9)
+    axis.legend(fontsize=8, loc="upper right")
+    _note(axis, f"schematic, adc_sine at tt, {folder}")
+    fig.tight_layout()
+    fig.savefig(out / "adc_sine_tt.png")
+    plt.close(fig)
+
+
+# ------------------------------------------------------------------------------
+# Held inputs
+# ------------------------------------------------------------------------------
+
+def plot_dc(folder, out):
+    record = adc_record.read_record(os.path.join(folder, "adc_dc.dat"),
+                                    adc_record.CONVERSION_COLUMNS)
+    results = adc_record.conversions(record, VDD_TT)[1:]
+    inputs = np.array([vdiff for _, vdiff, _ in results])
+    codes = np.array([code for _, _, code in results])
+    inl, gain, deviations = measure.endpoint_line(inputs, codes)
+    order = np.argsort(inputs)
+    fig, axis = _figure()
+    axis.bar(inputs[order] * 1e3, deviations[order], width=40, color="C0")
+    axis.axhline(0, color="0.3", linewidth=0.8)
+    axis.set_xlabel("differential input (mV)")
+    axis.set_ylabel("deviation from endpoint line (LSB)")
+    axis.set_title(f"Held inputs: largest deviation {inl:.2f} LSB, gain error {gain:.2f}%",
+                   fontsize=9)
+    _note(axis, f"schematic, adc_dc at tt, {folder}")
+    fig.tight_layout()
+    fig.savefig(out / "adc_dc_tt.png")
+    plt.close(fig)
+
+
+# ------------------------------------------------------------------------------
+# gm/ID
+# ------------------------------------------------------------------------------
+
+def plot_gmid(out):
+    path = pathlib.Path("doc/gmid/sg13_lv_nmos_tt.csv")
+    with open(path) as table:
+        rows = [row for row in csv.DictReader(line for line in table if not line.startswith("#"))]
+    fig, axis = _figure()
+    for length in ("0.13", "0.5", "1"):
+        chosen = [row for row in rows if row["l_um"] == length]
+        density = np.array([float(row["id_ua_per_um"]) for row in chosen])
+        gm_id = np.array([float(row["gm_id"]) for row in chosen])
+        keep = density > 1e-3
+        axis.semilogx(density[keep], gm_id[keep], label=f"L = {length} um")
+    axis.set_xlabel("ID / W (uA/um)")
+    axis.set_ylabel("gm / ID (1/V)")
+    axis.set_title("sg13_lv_nmos at tt, |VDS| = 0.6 V", fontsize=9)
+    axis.legend(fontsize=8)
+    _note(axis, "schematic device sweep, tools/gmid.py")
+    fig.tight_layout()
+    fig.savefig(out / "gmid_nmos_tt.png")
+    plt.close(fig)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--sine")
+    parser.add_argument("--dc")
+    parser.add_argument("--out", default="doc/img")
+    args = parser.parse_args(argv)
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    if args.sine:
+        plot_sine(args.sine, out)
+    if args.dc:
+        plot_dc(args.dc, out)
+    plot_gmid(out)
+
+
+if __name__ == "__main__":
+    main()
