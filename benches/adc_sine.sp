@@ -88,7 +88,7 @@ save v(sample) v(done) v(inp_src) v(inn_src)
 + @n.xadc.xbias.xm6.nsg13_lv_nmos[ids]
 run
 
-* bias reference at reset release against the end of the run
+* bias reference at the start, reset still asserted, against the end of the run
 let ibias = @n.xadc.xbias.xm6.nsg13_lv_nmos[ids]
 let last = length(ibias) - 1
 let bias_ua = ibias[0] * 1e6

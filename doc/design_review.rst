@@ -5,11 +5,11 @@ nevo-latch design review findings
 1 Findings on the plan
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it.
-They worked concrete cases through it at the worst corner and reported only
-faults that they could show. The table below keeps each finding with the fix
-taken into the design and the bench that covers it. Every bench named here runs
-in CI through ``signoff run signoff/nevo_latch.toml``.
+Before design work the plan was worked through concrete cases at the worst
+corner, and only faults that could be shown with a failing case were kept. The
+table below keeps each finding with the fix taken into the design and the
+bench that covers it. Every bench named here runs in CI through
+``signoff run signoff/nevo_latch.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +25,11 @@ in CI through ``signoff run signoff/nevo_latch.toml``.
        charge of the 10 x 0.8 um pair lands on the floating top plates, an
        S-shaped error of 5 to 8 mV (INL 1.8 to 3.5 LSB, SNDR 47 to 52 dB).
      - high
-     - The preamplifier tail is off and its common source is pulled to VDD
-       while SAMPLE is high, so the pair is in cut-off at the sampling instant.
-       Top-plate capacitance present then is held to 3% of the array.
+     - While SAMPLE is high the preamplifier's tail current is steered to VDD
+       and its common source is pulled to VDD, so the pair is in cut-off at the
+       sampling instant. Steering the tail rather than switching it off keeps
+       VBN still when the pair turns on. Top-plate capacitance present at the
+       sampling instant is held to 3% of the array.
      - fe_linearity (resid_lsb, parasitic_pct), adc_dc (conversion_inl,
        conversion_gain) at every corner, adc_sine (conversion_sine) at tt
    * - 2
@@ -67,7 +69,10 @@ in CI through ``signoff run signoff/nevo_latch.toml``.
      - Logic power: 50 flip-flops clocked at 130 MHz take about 210 uW.
      - medium
      - Registers written once a conversion sit behind kit clock gates. The
-       logic is supplied apart in the power bench.
+       logic is supplied apart in the power bench. The DAC-bit flip-flops are
+       still clocked every cycle, so the logic draws more than its 100 uW
+       share (listed in signoff/pending) while the whole converter meets its
+       power row.
      - adc_sine (power_mw, logic_power_mw printed apart)
    * - 7
      - Bootstrap stress at ff_hot: the boosted gate reaches about 2.3 V and a
@@ -118,4 +123,5 @@ A second reading of the plan found the case below. It held for the plan.
        reference current at the start of the run against a row, discards the
        first conversion after reset, and averages power over whole
        conversions after it.
-     - adc_dc and adc_sine (bias_ua, own row adc_bias)
+     - adc_dc and adc_sine (bias_ua printed, bias_settle_pct against the own
+       rows adc_bias and adc_sine_bias)

@@ -1,0 +1,57 @@
+==================
+nevo-latch CI time
+==================
+
+1 Measured runs
+===============
+
+CI runs every bench through ``signoff run signoff/nevo_latch.toml`` on one
+machine, one ngspice run a core. The machine of these measurements has
+CORES cores (``nproc``). CPU times are ngspice's own user time for one run, read
+with ``time`` around ``signoff sim`` or from signoff's report. Some were taken
+while other simulations shared the machine, which inflates user time by up to a
+third on its shared cores.
+
+The table below gives the CPU time of one run of each bench at tt.
+
+==============  ==============  ===========================================
+Bench           CPU, one run    Run
+==============  ==============  ===========================================
+adc_dc          ADC_DC_CPU      ``signoff sim ... adc_dc --corner tt``
+adc_sine        ADC_SINE_CPU    ``signoff sim ... adc_sine --corner tt``
+comp_tdec       58 s            ``signoff sim ... comp_tdec``
+comp_kick       40 s            ``signoff sim ... comp_kick``
+comp_offset     31 s            ``signoff sim ... comp_offset`` (one sample)
+comp_noise      4 s             ``signoff sim ... comp_noise``
+preamp_op       2 s             ``signoff sim ... preamp_op``
+fe_linearity    about 6 min     ``signoff sim ... fe_linearity``
+dac_step        about 80 s      ``signoff sim ... dac_step``
+boot_stress     about 45 s      ``signoff sim ... boot_stress``
+bias_start      about 10 s      ``signoff sim ... bias_start``
+==============  ==============  ===========================================
+
+The whole of ``.ci/run`` on a clean clone with an empty HOME took CI_WALL of
+wall time. adc_sine sets that floor, because it is one run of about an hour
+and signoff starts it only after the comparator benches.
+
+2 Against the plan
+==================
+
+The plan put the whole CI run near 25 minutes, with 7 CPU-minutes for an adc_dc
+run and 20 for adc_sine. The measured runs are longer for three reasons.
+
+- Device evaluation dominates. ngspice spends about 80% of a run in loading the
+  PSP devices, about 13 us a device and iteration, so the 46 kit flip-flops of
+  the synthesised logic make adc_sine several times slower than adc_dc, whose
+  logic is co-simulated.
+- ngspice takes the print step of ``.tran`` as its largest step unless a
+  largest step is given. The first decks walked every quiet stretch in 20 ps
+  steps. Bounding the step at 250 ps cut the time points by a factor of two
+  to four (doc/notes/adc_run_time.md).
+- adc_sine needs the simulator's default reltol of 1e-3 to stay near one
+  CPU-hour. At the configuration's 1e-4 a run was projected at over two
+  CPU-hours.
+
+The 60 comp_offset samples cost about 31 CPU-minutes against the 20 planned,
+and fe_linearity alone costs about 24 CPU-minutes over its four corners against
+the 8 planned for all four own benches.
