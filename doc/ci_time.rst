@@ -7,18 +7,17 @@ nevo-latch CI time
 
 CI runs every bench through ``signoff run signoff/nevo_latch.toml`` on one
 machine, one ngspice run a core. The machine of these measurements has
-CORES cores (``nproc``). CPU times are ngspice's own user time for one run, read
-with ``time`` around ``signoff sim`` or from signoff's report. Some were taken
-while other simulations shared the machine, which inflates user time by up to a
-third on its shared cores.
+8 cores (``nproc``). CPU times are the user time of one run, read with
+``time`` around ``signoff sim``. Some were taken while other simulations shared
+the machine, which can inflate user time.
 
 The table below gives the CPU time of one run of each bench at tt.
 
 ==============  ==============  ===========================================
 Bench           CPU, one run    Run
 ==============  ==============  ===========================================
-adc_dc          ADC_DC_CPU      ``signoff sim ... adc_dc --corner tt``
-adc_sine        ADC_SINE_CPU    ``signoff sim ... adc_sine --corner tt``
+adc_dc          20 min          ``signoff sim ... adc_dc --corner tt``
+adc_sine        67 min          ``signoff sim ... adc_sine --corner tt``
 comp_tdec       58 s            ``signoff sim ... comp_tdec``
 comp_kick       40 s            ``signoff sim ... comp_kick``
 comp_offset     31 s            ``signoff sim ... comp_offset`` (one sample)
@@ -30,9 +29,19 @@ boot_stress     about 45 s      ``signoff sim ... boot_stress``
 bias_start      about 10 s      ``signoff sim ... bias_start``
 ==============  ==============  ===========================================
 
-The whole of ``.ci/run`` on a clean clone with an empty HOME took CI_WALL of
-wall time. adc_sine sets that floor, because it is one run of about an hour
-and signoff starts it only after the comparator benches.
+The adc_dc figure is the user time of one run at tt (20 min 8 s); its runs at
+the other three corners took 20 to 21 minutes each. The adc_sine figure is the
+user time of one run at tt (66 min 59 s).
+
+The whole of ``.ci/run`` of commit aa269a0 on a clean clone with an empty HOME
+took 4429 s (74 minutes) of wall time and 214 CPU-minutes. A separate adc_sine
+run shared the machine for its first 48 minutes. adc_sine sets the floor of
+the wall time, because it is one run of over an hour and signoff starts it
+only after the comparator benches.
+
+On a machine with 2 cores the same 214 CPU-minutes would take at least 107
+minutes of wall time, close to CI's limit of 120 minutes. The CI time must come
+down before the model and the extracted comparator add their runs.
 
 2 Against the plan
 ==================

@@ -67,20 +67,20 @@ VDD, VSS           supply     1.2 V analog supply and ground
 
 The logic sar_logic (rtl/sar_logic.sv) has the ports below.
 
-=================  =========  ==================================================
-Port               Direction  Function
-=================  =========  ==================================================
-CLK                in         130 MHz clock
-RST_N              in         asynchronous reset, active low
-EN                 in         starts conversions at the first cycle 0 after it rises
-COMP_P, COMP_N     in         comparator decision (COMP_P is used)
-SAMPLE, SAMPLE_B   out        sampling switch control
-CLKC               out        CLK gated to cycles 2 to 11
-UP_P, DOWN_P [8:0] out        DAC bits, straight from falling-edge flip-flops
-DOUT [9:0]         out        offset-binary result, updated in cycle 12
-DONE               out        high for one cycle with each new result
-READY              out        high from 320 cycles after EN, once the bias has settled
-=================  =========  ==================================================
+====================  =========  ==================================================
+Port                  Direction  Function
+====================  =========  ==================================================
+CLK                   in         130 MHz clock
+RST_N                 in         asynchronous reset, active low
+EN                    in         starts conversions at the first cycle 0 after it rises
+COMP_P, COMP_N        in         comparator decision (COMP_P is used)
+SAMPLE, SAMPLE_B      out        sampling switch control
+CLKC                  out        CLK gated to cycles 2 to 11
+UP_P, DOWN_P [8:0]    out        DAC bits, straight from falling-edge flip-flops
+DOUT [9:0]            out        offset-binary result, updated in cycle 12
+DONE                  out        high for one cycle with each new result
+READY                 out        high from 320 cycles after EN, once the bias has settled
+====================  =========  ==================================================
 
 4 Conversion timing
 ===================
@@ -109,7 +109,40 @@ released, and discard the first conversion.
 5 Performance
 =============
 
-PERFORMANCE_TABLE
+The table below gives each figure at every corner simulated, from the
+``.ci/run`` of commit aa269a0 on a clean clone. All are schematic simulations
+(transistor level, estimated wire loads). conversion_sine and power run at tt
+alone, and offset_sigma at the two slow corners.
+
+=======================================  ============  ========  ========  ========  ========
+Figure (bench)                           Limit         tt        ss_cold   ss_hot    ff_hot
+=======================================  ============  ========  ========  ========  ========
+Decision time at 1 mV, ns (comp_tdec)    <= 1.8        0.497     1.014     0.848     0.363
+Kickback, mV (comp_kick)                 <= 0.4        0.0074    0.0084    0.0052    0.0137
+Noise, mV rms, .noise estimate           <= 0.5        0.194     0.164     0.246     0.239
+Offset sigma of 30 samples, mV           <= 4          .         2.23      2.91      .
+INL from endpoint line, LSB (adc_dc)     <= 2          0.419     0.475     0.475     0.392
+Gain error, % (adc_dc)                   -5 to 5       2.11      1.89      1.89      2.32
+Sine fit error, LSB (adc_sine)           <= 3          0.586     .         .         .
+Power, mW (adc_sine)                     <= 0.5        0.322     .         .         .
+Bias start-up time, us (bias_start)      <= 2          0.140     0.330     0.129     0.055
+Bias reference, uA (bias_start)          >= 5          10.16     7.14      9.46      14.28
+Front-end residue, LSB (fe_linearity)    <= 0.25       0.038     0.024     0.024     0.059
+Top-plate parasitics, % of array         <= 3          2.16      1.97      1.97      2.39
+Step residue at 2.6 ns, LSB (dac_step)   <= 0.25       0.023     0.030     0.015     0.038
+Bootstrap device voltage, V              <= 1.65       1.530     1.586     1.514     1.523
+Preamplifier gain (preamp_op)            4 to 6        5.06      5.28      4.12      4.72
+Preamplifier tail, uA                    <= 100        58.5      38.5      54.1      85.3
+Preamplifier output common mode, V       >= 0.73       0.882     0.853     0.752     0.897
+Preamplifier time constant, ns           <= 0.3        0.224     0.260     0.241     0.194
+=======================================  ============  ========  ========  ========  ========
+
+Of the power at tt, the SAR logic draws 0.186 mW, above its 0.1 mW share of
+the budget, because its 18 DAC-bit flip-flops are clocked every cycle. The
+gain error of about 2% comes from the top-plate capacitance present at the
+sampling instant (2.0 to 2.4% of the array), which shrinks the DAC's reach.
+The SNDR rows and the model's agreement with the transistors are not measured,
+because the model is not built yet.
 
 6 Curves
 ========
@@ -138,4 +171,17 @@ that they name.
 The items below are not built or not met yet. Each stands in signoff/pending
 with its reason.
 
-OPEN_ITEMS
+======================  ==========================================================
+Item                    State
+======================  ==========================================================
+sndr, model_agreement   the Python model is not built, so neither figure exists;
+                        the stretch row sndr_stretch is printed unmeasured and
+                        gates nothing
+flow, slack             the OpenROAD flow script of the SAR logic is not written
+comp_core layout        not drawn: no gdstk script, DRC, LVS or extraction, so
+                        every comparator row is schematic
+faults                  the circuit fault that moves a model figure and the
+                        layout fault are not written
+bootstrap tracking      the -70 dBc tracking budget at 5 MHz has no bench
+logic power             0.186 mW against a 0.1 mW share, as above
+======================  ==========================================================

@@ -4,7 +4,7 @@
 # ==============================================================================
 """Draw the datasheet's figures into doc/img/.
 
-    python3 tools/plots.py --sine RUN_FOLDER --dc RUN_FOLDER [--out doc/img]
+    python3 tools/plots.py --sine RUN_FOLDER --dc RUN_FOLDER [--label RUN] [--out doc/img]
 
 RUN_FOLDER is a bench's run folder at one corner (it holds adc_sine.dat or
 adc_dc.dat). The gm/ID figure is drawn from doc/gmid/.
@@ -44,7 +44,7 @@ def _note(axis, text):
 # Sine conversions
 # ------------------------------------------------------------------------------
 
-def plot_sine(folder, out):
+def plot_sine(folder, out, label):
     record = adc_record.read_record(os.path.join(folder, "adc_sine.dat"),
                                     adc_record.CONVERSION_COLUMNS)
     results = adc_record.conversions(record, VDD_TT)[1:17]
@@ -60,8 +60,8 @@ def plot_sine(folder, out):
     axis.set_ylabel("code")
     axis.set_title(f"4.375 MHz, -1 dBFS at 10 MS/s: largest fit error "
                    f"{np.max(np.abs(residuals)):.2f} LSB", fontsize=9)
-    axis.legend(fontsize=8, loc="upper right")
-    _note(axis, f"schematic, adc_sine at tt, {folder}")
+    axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.0, 1.0))
+    _note(axis, f"schematic, adc_sine at tt, {label}")
     fig.tight_layout()
     fig.savefig(out / "adc_sine_tt.png")
     plt.close(fig)
@@ -71,7 +71,7 @@ def plot_sine(folder, out):
 # Held inputs
 # ------------------------------------------------------------------------------
 
-def plot_dc(folder, out):
+def plot_dc(folder, out, label):
     record = adc_record.read_record(os.path.join(folder, "adc_dc.dat"),
                                     adc_record.CONVERSION_COLUMNS)
     results = adc_record.conversions(record, VDD_TT)[1:]
@@ -86,7 +86,7 @@ def plot_dc(folder, out):
     axis.set_ylabel("deviation from endpoint line (LSB)")
     axis.set_title(f"Held inputs: largest deviation {inl:.2f} LSB, gain error {gain:.2f}%",
                    fontsize=9)
-    _note(axis, f"schematic, adc_dc at tt, {folder}")
+    _note(axis, f"schematic, adc_dc at tt, {label}")
     fig.tight_layout()
     fig.savefig(out / "adc_dc_tt.png")
     plt.close(fig)
@@ -122,13 +122,14 @@ def main(argv=None):
     parser.add_argument("--sine")
     parser.add_argument("--dc")
     parser.add_argument("--out", default="doc/img")
+    parser.add_argument("--label", default="", help="the run, as printed under each plot")
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     if args.sine:
-        plot_sine(args.sine, out)
+        plot_sine(args.sine, out, args.label or args.sine)
     if args.dc:
-        plot_dc(args.dc, out)
+        plot_dc(args.dc, out, args.label or args.dc)
     plot_gmid(out)
 
 

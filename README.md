@@ -21,9 +21,26 @@ Every analog block is a hand-written SPICE subcircuit on the kit's transistors, 
 
 ## 2 Results
 
-The table below gives each row of the specification with the run that produced its figure. "Schematic" figures come from transistor-level simulation of the hand-written netlists with estimated wire loads; nothing here comes from an extracted layout or from the model.
+The table below gives each row of the specification with its figure. All figures come from one `.ci/run` of commit aa269a0 on a clean clone (`signoff run signoff/nevo_latch.toml`, at every corner that the row names), and each is the worst over those corners. "Schematic" means transistor-level simulation of the hand-written netlists with estimated wire loads. Nothing here comes from an extracted layout or from the model.
 
-RESULTS_TABLE
+| Row | Limit | Result | Worst at | Source |
+|---|---|---|---|---|
+| decision_time, 1 mV input | at most 1.8 ns | 1.014 ns | ss_cold | schematic, comp_tdec |
+| kickback | at most 0.4 mV | 0.0137 mV | ff_hot | schematic, comp_kick |
+| noise | at most 0.5 mV rms | 0.246 mV rms | ss_hot | schematic, comp_noise (.noise estimate) |
+| offset_sigma, 30 samples | at most 4 mV | 2.91 mV | ss_hot | schematic, comp_offset |
+| conversion_inl | at most 2 LSB | 0.475 LSB | ss_cold | schematic, adc_dc (logic co-simulated) |
+| conversion_gain | -5 to 5 % | 2.32 % | ff_hot | schematic, adc_dc (logic co-simulated) |
+| conversion_sine | at most 3 LSB | 0.586 LSB | tt | schematic, adc_sine (logic as kit cells) |
+| power, 1.2 V, 10 MS/s | at most 0.5 mW | 0.322 mW | tt | schematic, adc_sine (logic 0.186 mW of it) |
+| startup_time | at most 2 us | 0.330 us | ss_cold | schematic, bias_start |
+| startup_current | at least 5 uA | 7.14 uA | ss_cold | schematic, bias_start |
+| logic_bench | 0 failures | 0 | tt | RTL, sar_bench in Icarus |
+| logic_reset | 0 unknown outputs | 0 | tt | RTL, sar_reset in Icarus |
+| sndr, sndr_stretch, model_agreement | | not measured | | the model is not built yet |
+| flow_violations, setup_slack, hold_slack | | not measured | | the OpenROAD flow script is not written yet |
+
+The project's own rows were met in the same run: the front-end residue 0.059 LSB and top-plate parasitics 2.39% of the array (fe_linearity), the b9 and b8 step residue 0.038 LSB (dac_step), the largest bootstrap device voltage 1.586 V (boot_stress), and a preamplifier gain of 4.12 to 5.28, a tail of 38 to 85 uA, an output common mode of at least 0.752 V and a time constant of at most 0.260 ns (preamp_op).
 
 ## 3 Use
 
