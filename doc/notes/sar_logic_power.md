@@ -13,3 +13,7 @@ OpenSTA with the typical Liberty and the activity of sar_tb on the netlist gave 
 ## 3 Fix, not yet applied
 
 Gating the DAC registers in three groups (bits 8 to 6, 5 to 3 and 2 to 0, each enabled in its three decision cycles and in cycle 12) would clock them 4 cycles in 13 and should remove about 80 uW of the OpenSTA figure (about 45 uW on transistors by the same scaling), at the cost of three sg13g2_lgcp_1 and the gate delay in the DAC path. The choice depends on the ss_cold margin of dac_step and adc_dc. The converter's own power row (0.5 mW at tt) keeps its margin either way, since the estimate in the architecture's power table totals 245 uW with 100 uW for the logic.
+
+## 4 Measured in the converter
+
+In the CI run of commit aa269a0, adc_sine at tt (16 conversions after READY's start-up, READY counter still running) measured 0.186 mW for the logic and 0.322 mW for the whole converter, so the logic is above its share while the power row is met. The DAC registers are still ungated, and the item stands in signoff/pending as logic_power.
