@@ -16,4 +16,4 @@ Gating the DAC registers in three groups (bits 8 to 6, 5 to 3 and 2 to 0, each e
 
 ## 4 Measured in the converter
 
-In the CI run of commit aa269a0, adc_sine at tt (16 conversions after READY's start-up, READY counter still running) measured 0.186 mW for the logic and 0.322 mW for the whole converter, so the logic is above its share while the power row is met. The DAC registers are still ungated, and the item stands in signoff/pending as logic_power.
+In the CI run of commit aa269a0, adc_sine at tt (17 conversions, all before READY, so the READY counter was still clocked) measured 0.186 mW for the logic and 0.322 mW for the whole converter, so the logic is above its share while the power row is met. The DAC registers are still ungated, and the item stands in signoff/pending as logic_power.
