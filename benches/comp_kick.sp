@@ -16,6 +16,9 @@ comp_kick: differential kickback on the floating top plates
 .param tslot = {4*tclk}
 .param t0 = 1n
 .param vstep = 1m
+.csparam tslot_cs = {tslot}
+.csparam t0_cs = {t0}
+.csparam tstop_cs = {t0+2*tslot+tclk/4}
 
 * ------------------------------------------------------------------------------
 * Supply, enable and bias
@@ -71,25 +74,38 @@ XFFN  QN QNB CIN COMP_N VDD VDD 0 sg13g2_dfrbp_1
 
 .control
 save v(VDD) v(CLKC) v(TOPP) v(TOPN)
-tran 10p 64n
+tran 10p $&tstop_cs
 let half = v(VDD)[0]/2
 let vtop = v(TOPP) - v(TOPN)
-let tclk = 1/130e6
-let tslot = 4*tclk
+let tslot = tslot_cs
 let kick = 0
+let valid = 1
 let slot = 0
 while slot < 2
-  let tfrom = 1e-9 + slot*tslot
+  let tfrom = t0_cs + slot*tslot
+
+  * a failed meas keeps its old value, so each starts from a sentinel
+  let tck = -1
+  let vref = 99
+  let vhigh = 99
+  let vlow = 99
   meas tran tck when v(CLKC)=$&half rise=1 td=$&tfrom
   let tref = tck - 50e-12
   let tend = tfrom + tslot - 100e-12
   meas tran vref find vtop at=$&tref
   meas tran vhigh max vtop from=$&tref to=$&tend
   meas tran vlow  min vtop from=$&tref to=$&tend
+  if tck < tfrom | vref > 9 | vhigh > 9 | vlow > 9
+    let valid = 0
+  end
   let kick = max(kick, max(abs(vhigh - vref), abs(vlow - vref)))
   let slot = slot + 1
 end
 let kick_mv = kick*1e3
-echo "kick_mv = $&kick_mv"
+if valid = 1
+  echo "kick_mv = $&kick_mv"
+else
+  echo "comp_kick: a measure failed"
+end
 .endc
 .end

@@ -14,6 +14,7 @@ comp_offset: input offset of one sample by bisection on the decision
 
 .param tclk = {1/fclk}
 .param vdiff = 0
+.csparam tread_cs = {0.5n + tclk + 2.5n}
 
 * ------------------------------------------------------------------------------
 * Supply, enable and bias
@@ -56,7 +57,8 @@ XFFN  QN QNB CIN COMP_N VDD VDD 0 sg13g2_dfrbp_1
 
 .control
 save v(VDD) v(COMP_P) v(COMP_N)
-let tread = 0.5e-9 + 1/130e6 + 2.5e-9
+let tread = tread_cs
+let valid = 1
 let low  = -16e-3
 let high =  16e-3
 let step = 0
@@ -66,7 +68,12 @@ while step < 9
   reset
   tran 50p $&tread
   let half = v(VDD)[0]/2
+  * a failed meas keeps its old value, so it starts from a sentinel
+  let decided = -99
   meas tran decided find v(COMP_P) at=$&tread
+  if decided < -9
+    let valid = 0
+  end
   if decided > half
     let high = mid
   else
@@ -76,6 +83,10 @@ while step < 9
   let step = step + 1
 end
 let vos_mv = 1e3*(low + high)/2
-echo "vos_mv = $&vos_mv"
+if valid = 1
+  echo "vos_mv = $&vos_mv"
+else
+  echo "comp_offset: a measure failed"
+end
 .endc
 .end

@@ -14,6 +14,9 @@ comp_tdec: comparator decision time at +1 mV and -1 mV
 .param tslot = {4*tclk}
 .param t0 = 1n
 .param vstep = 1m
+.csparam tslot_cs = {tslot}
+.csparam t0_cs = {t0}
+.csparam tstop_cs = {t0+2*tslot+3.5*tclk}
 
 * ------------------------------------------------------------------------------
 * Supply, enable and bias
@@ -71,11 +74,10 @@ XFFN  QN QNB CIN COMP_N VDD VDD 0 sg13g2_dfrbp_1
 
 .control
 save v(VDD) v(CLKC) v(COMP_P) v(COMP_N)
-tran 10p 90n
+tran 10p $&tstop_cs
 let half = v(VDD)[0]/2
-let tslot = 4/130e6
-let tfrom1 = 1e-9 + tslot
-let tfrom2 = 1e-9 + 2*tslot
+let tfrom1 = t0_cs + tslot_cs
+let tfrom2 = t0_cs + 2*tslot_cs
 meas tran tck1 when v(CLKC)=$&half rise=1 td=$&tfrom1
 meas tran tck2 when v(CLKC)=$&half rise=1 td=$&tfrom2
 meas tran tdp  when v(COMP_P)=$&half rise=1 td=$&tfrom1

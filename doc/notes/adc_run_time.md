@@ -4,7 +4,7 @@
 
 The first adc_dc run at tt (co-simulated logic, nine conversions, 0.92 us) had not finished after the 30-minute time-out of `signoff sim`. A 30 ns piece of the same deck, run alone in ngspice, gave 1930 time points, one every 15 ps on average, and 50 s of CPU. A step histogram showed the step pinned at exactly 20 ps between edges.
 
-The same 30 ns piece of adc_sine, with the synthesised logic as kit cells on transistors, took 227 s of CPU. `rusage` showed 80% of the time in device load (about 31 ms an iteration for 10971 equations), so the cost follows the number of PSP devices, most of them in the 46 kit flip-flops. Sixteen conversions at that rate would take about 3.7 CPU-hours.
+The same 30 ns piece of adc_sine (schematic, as every run in this note), with the synthesised logic as kit cells on transistors, took 227 s of CPU. `rusage` showed 80% of the time in device load (about 31 ms an iteration for 10971 equations), so the cost follows the number of PSP devices, most of them in the 46 kit flip-flops. Sixteen conversions at that rate would take about 3.7 CPU-hours.
 
 ## 2 Cause
 
