@@ -10,4 +10,4 @@ At the operating point SAMPLE is low, so both top plates float on the arrays, an
 
 ## 3 Fix
 
-adc_dc and adc_sine give the top plates (VCM) and the SR latch outputs (COMP_P low, COMP_N high) a start state with .ic. The operating point then converged at ss_cold with the bias reference at 7.14 uA, the same current as bias_start's operating point there. The first conversion after reset is discarded in both benches, so the start state of the top plates does not reach a result.
+adc_dc and adc_sine give the top plates (VCM) and the SR latch outputs (COMP_P low, COMP_N high) a start state with .ic. The operating point then converged at ss_cold (schematic, build/signoff/lead_adc_dc_ss_cold) with the bias reference at 7.14 uA, the same current that bias_start gives there. The first conversion after reset is discarded in both benches, so the start state of the top plates does not reach a result.
