@@ -9,7 +9,7 @@ CONFIG    := signoff/nevo_latch.toml
 
 export PDK_ROOT
 
-.PHONY: all build cosim synth test pytest signoff converter sine tables clean
+.PHONY: all build cosim synth gds test pytest signoff converter sine tables clean
 
 all: build
 
@@ -17,11 +17,13 @@ all: build
 # Build
 # ------------------------------------------------------------------------------
 
-build: cosim synth
+build: cosim synth gds
 
 cosim: build/cosim/sar_logic.vvp
 
 synth: build/synth/sar_logic.sp
+
+gds: build/gds/comp_core.gds
 
 build/cosim/sar_logic.vvp: rtl/sar_logic.sv
 	mkdir -p build/cosim
@@ -34,6 +36,9 @@ build/synth/sar_logic.json: rtl/sar_logic.sv tools/synth_sar.tcl
 
 build/synth/sar_logic.sp: build/synth/sar_logic.json tools/sar_spice.py
 	$(PYTHON) tools/sar_spice.py $< $@
+
+build/gds/comp_core.gds: layout/comp_core.py
+	$(PYTHON) layout/comp_core.py $@
 
 # gm/ID tables in doc/gmid are generated and committed
 tables:

@@ -14,8 +14,11 @@
 * ------------------------------------------------------------------------------
 * Input pair and tail switch
 * ------------------------------------------------------------------------------
-XM1   XN      INP     CS      VSS  sg13_lv_nmos w=6u   l=0.2u  ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; gm/ID about 16 at 24 uA (tt tables, L 0.13 and 0.25)
-XM2   XP      INN     CS      VSS  sg13_lv_nmos w=6u   l=0.2u  ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; matches XM1, about 1 mV offset after preamp gain
+* Each side is two units of a cross quad, A B over B A, so XM1 is XM1A and XM1B.
+XM1A  XN      INP     CS      VSS  sg13_lv_nmos w=3u   l=0.2u  ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; half of 6 um, gm/ID about 16 at 24 uA (tt tables, L 0.13 and 0.25)
+XM1B  XN      INP     CS      VSS  sg13_lv_nmos w=3u   l=0.2u  ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; diagonal partner of XM1A
+XM2A  XP      INN     CS      VSS  sg13_lv_nmos w=3u   l=0.2u  ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; matches XM1A, about 1 mV offset after preamp gain
+XM2B  XP      INN     CS      VSS  sg13_lv_nmos w=3u   l=0.2u  ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; diagonal partner of XM2A
 XM5   CS      CLKC    VSS     VSS  sg13_lv_nmos w=0.5u l=1u    as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; long, about 50 uA at tt sets the integration rate
 
 * ------------------------------------------------------------------------------
