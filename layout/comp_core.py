@@ -354,13 +354,13 @@ casc_a = mos(2.45, 60.4, 1.0, 0.13, ["XN", "LN"], ["LATBD"])
 tail_d = mos(3.5, 54.0, 0.5, 1.0, ["CSD", "VSS"], ["CLKC"])
 
 # OUTP and OUTN from the loads, mirrored about the axis
-riser(-0.8, top, 56.74)
+riser(-0.8, top, 55.9)
 riser(0.8, top, 57.16)
 track(53.665, [(padx(quad_ba, 0), 1), (-0.8, 2)])
 track(53.665, [(0.8, 2), (padx(quad_bb, 0), 1)])
-pad_to(quad_ta, 0, 56.74)
+pad_to(quad_ta, 0, 55.9)
 pad_to(quad_tb, 0, 57.16)
-track(56.74, [(-0.8, 2), (padx(quad_ta, 0), 1)])
+track(55.9, [(-0.8, 2), (padx(quad_ta, 0), 1)])
 track(57.16, [(0.8, 2), (padx(quad_tb, 0), 1)])
 
 # common source
@@ -369,15 +369,15 @@ track(58.25, [(x, 1) for x in quad_tb.s[0::2] + quad_ta.s[0::2]] + [(0.0, 2)])
 riser(0.0, 54.35, 58.25)
 track(54.35, [(tail_d.s[1], 1), (XVSS, 2)])
 
-# XN and XP cross over between the rows
+# XN and XP cross over between the rows, between OUTP's and OUTN's crossings
 stack(quad_ba.s[1], 55.1)
 stack(quad_bb.s[1], 55.1)
 riser(quad_ba.s[1], 55.1, 56.32)
-riser(quad_bb.s[1], 55.1, 55.9)
+riser(quad_bb.s[1], 55.1, 56.74)
 track(56.32, [(quad_ba.s[1], 2), (2.6, 2)])
-track(55.9, [(quad_bb.s[1], 2), (-2.6, 2)])
+track(56.74, [(quad_bb.s[1], 2), (-2.6, 2)])
 riser(2.6, 56.32, 60.9)
-riser(-2.6, 55.9, 60.9)
+riser(-2.6, 56.74, 60.9)
 track(59.0, [(2.6, 2), (quad_ta.s[1], 1)])
 track(59.0, [(-2.6, 2), (quad_tb.s[1], 1)])
 stack(casc_a.s[0], 60.9)
@@ -392,7 +392,12 @@ track(casc_b.pady, [(padx(casc_b, 0), 1), (padx(casc_a, 0), 1), (8.37, 2)])
 # Metal1 column. The latch and the SR latch are mirrored about x = 0.
 
 NTOP = 65.0
-PBOT = 67.5
+PBOT = 68.1
+RAIL = PBOT + 3.48
+
+# stacks on PMOS strips, and tracks above the PMOS row
+PS0, PS1, PS2, PS3 = PBOT + 0.25, PBOT + 0.4, PBOT + 0.5, PBOT + 0.7
+C_COMP, C_CSL, C_LATCH, C_CSP = PBOT + 1.61, PBOT + 2.03, PBOT + 2.45, PBOT + 2.87
 
 
 def nrow(x0, w, l, strips, gates):
@@ -456,13 +461,13 @@ ndevs = [d1_n, d2_n, nand_n, drv_n, sr_n, bp2_n, bp1_n, bn1_n, bn2_n, sr_n2,
 
 # wells, implant and supply rails
 rect(PSD, -15.26, PBOT - 0.58, 11.83, PBOT + 2.3)
-rect(NWELL, -15.6, 66.8, 12.2, 71.45)
-tap(-15.2, 70.8, 11.8, 71.16, "n")
-track(70.98, [(11.6, 1), (XVDD, 2)])
+rect(NWELL, -15.6, PBOT - 0.7, 12.2, RAIL + 0.47)
+tap(-15.2, RAIL - 0.18, 11.8, RAIL + 0.18, "n")
+track(RAIL, [(11.6, 1), (XVDD, 2)])
 for dev in pdevs:
     for x, net in zip(dev.s, dev.nets):
         if net == "VDD":
-            m1(x - WIRE1 / 2, dev.y1, x + WIRE1 / 2, 70.9)
+            m1(x - WIRE1 / 2, dev.y1, x + WIRE1 / 2, RAIL)
 vss = []
 for dev in ndevs:
     for i, net in enumerate(dev.nets):
@@ -470,7 +475,7 @@ for dev in ndevs:
             strip_to(dev, i, 62.74)
             vss.append((dev.s[i], 1))
 track(62.74, vss + [(XVSS, 2)])
-riser(XVDD, bottom, 70.98)
+riser(XVDD, bottom, RAIL)
 m3(XVSS, 44.18, 62.74)
 for y in (44.18, 46.4, 54.35, 62.74):
     via2(XVSS, y)
@@ -487,34 +492,38 @@ for ndev, pdev in ((d1_n, d1_p), (d2_n, d2_p), (nand_n, nand_p), (drv_n, drv_p),
 
 # tracks between the rows
 LAT_N = core_n.pady      # LAT, under the NMOS pads
-T1, T2, T3 = 65.85, 66.27, 66.69
+T1, T2 = 65.85, 66.27     # LN, LP
+LAT_M = 66.785            # LAT again, so LP and LN see the same neighbours
+T3 = 67.3                 # CLKC
 LAT_P = core_p.pady      # LAT and buffers, under the PMOS pads
 
 # delay chain: drains stacked under one Metal3 each
 for ndev, pdev, i in ((d1_n, d1_p, 0), (d1_n, d1_p, 2), (d2_n, d2_p, 0), (d2_n, d2_p, 2)):
     x = ndev.s[i]
     stack(x, 64.75)
-    stack(x, 68.0)
-    riser(x, 64.75, 68.0)
+    stack(x, PS2)
+    riser(x, 64.75, PS2)
 track(T1, [(d1_n.s[0], 2), (gate[(d1_n, 1)], 1)])
 track(T2, [(d1_n.s[2], 2), (gate[(d2_n, 0)], 1)])
 track(T1, [(d2_n.s[0], 2), (gate[(d2_n, 1)], 1)])
 track(T2, [(d2_n.s[2], 2), (gate[(nand_n, 1)], 1)])
 track(T3, [(gate[(d1_n, 0)], 1), (gate[(nand_n, 0)], 1), (-2.875, 1), (2.875, 1), (4.45, 2)])
+track(T3, [(-4.45, 2)])
 pad_to(reset_p, 0, T3)
 pad_to(reset_n, 0, T3)
 
 # LATB of the latch and LAT
 stack(nand_n.s[0], 64.6)
-stack(nand_p.s[1], 68.0)
+stack(nand_p.s[1], PS2)
 riser(nand_n.s[0], 64.6, T1)
-riser(nand_p.s[1], T1, 68.0)
+riser(nand_p.s[1], T1, PS2)
 track(T1, [(nand_n.s[0], 2), (nand_p.s[1], 2), (gate[(drv_n, 0)], 1)])
 stack(drv_n.s[1], 64.6)
-stack(drv_p.s[1], 68.2)
-riser(drv_n.s[1], 64.6, 68.2)
+stack(drv_p.s[1], PS3)
+riser(drv_n.s[1], 64.6, PS3)
 track(LAT_N, [(drv_n.s[1], 2), (0.0, 12), (gate[(latbd_n, 0)], 1)])
 riser(0.0, LAT_N, LAT_P)
+track(LAT_M, [(-4.5, 0), (0.0, 2), (4.5, 0)])
 track(LAT_P, [(padx(pull_l, 0), 1), (0.0, 2), (padx(pull_r, 0), 1)])
 
 # buffers
@@ -524,7 +533,7 @@ for ndev, pdev, i, target, y in ((bp1_n, bp1_p, 1, gate[(bp2_n, 0)], LAT_P),
                                  (bn2_n, bn2_p, 0, gate[(sr_n2, 1)], T2)):
     x = ndev.s[i]
     stack(x, 64.75)
-    ytop = 67.75 if pdev.y1 - pdev.y0 < 0.9 else 68.0
+    ytop = PS0 if pdev.y1 - pdev.y0 < 0.9 else PS2
     stack(x, ytop)
     riser(x, 64.75, ytop)
     track(y, [(x, 2), (target, 1)])
@@ -534,14 +543,14 @@ for ndev, pdev, i, j, target, y in ((sr_n, sr_p, 0, 2, gate[(sr_n2, 0)], 63.62),
                                     (sr_n2, sr_p2, 2, 0, gate[(sr_n, 1)], 63.2)):
     x = ndev.s[i]
     stack(x, 64.6)
-    stack(x, 67.9)
-    riser(x, y, 67.9)
+    stack(x, PS1)
+    riser(x, y, PS1)
     track(y, [(x, 2), (target, 2)])
     riser(target, y, T1)
     track(T1, [(target, 12)])
-    strip_to(pdev, i, 69.11, via=0)
-    strip_to(pdev, j, 69.11, via=0)
-    track(69.11, [(pdev.s[i], 1), (pdev.s[j], 1)])
+    strip_to(pdev, i, C_COMP, via=0)
+    strip_to(pdev, j, C_COMP, via=0)
+    track(C_COMP, [(pdev.s[i], 1), (pdev.s[j], 1)])
 
 # LP and LN, mirrored
 for casc, ci, side, ng, pg, col, y_gate, xr in ((casc_b, 0, -1, 2, 1, gate[(bp1_n, 0)], T2, -1.45),
@@ -553,44 +562,49 @@ for casc, ci, side, ng, pg, col, y_gate, xr in ((casc_b, 0, -1, 2, 1, gate[(bp1_
     strip_to(casc, ci, 61.9, via=0)
     strip_to(core_n, drain_n, 61.9, via=0)
     track(61.9, [(casc.s[ci], 1), (xr, 2), (core_n.s[drain_n], 1)])
-    xn = pad_to(core_n, ng, y_gate)
-    xp = pad_to(core_p, pg, y_gate)
+    # both columns span both tracks, so each track crosses the same metal
+    xn = pad_to(core_n, ng, T2)
+    xp = pad_to(core_p, pg, T1)
     track(y_gate, [(xn, 1), (xp, 1), (xr, 2), (col, 1)])
-    strip_to(core_p, drain_p, 69.95, via=0)
-    strip_to(reset, reset_i, 69.95, via=0)
-    track(69.95, [(core_p.s[drain_p], 1), (xr, 2), (reset.s[reset_i], 1)])
-    riser(xr, 61.9, 69.95)
+    strip_to(core_p, drain_p, C_LATCH, via=0)
+    strip_to(reset, reset_i, C_LATCH, via=0)
+    track(C_LATCH, [(core_p.s[drain_p], 1), (xr, 2), (reset.s[reset_i], 1)])
+    riser(xr, 61.9, C_LATCH)
 
 # latch common source
 for i in (1, 3):
     strip_to(core_n, i, 62.32, via=0)
-track(62.32, [(core_n.s[1], 1), (-0.8, 2), (core_n.s[3], 1)])
-strip_to(pull_l, 1, 69.53, via=0)
-strip_to(pull_r, 0, 69.53, via=0)
-track(69.53, [(pull_l.s[1], 1), (-0.8, 2), (pull_r.s[0], 1)])
-riser(-0.8, 62.32, 69.53)
+track(62.32, [(core_n.s[1], 1), (-0.8, 2), (0.8, 2), (core_n.s[3], 1)])
+strip_to(pull_l, 1, C_CSL, via=0)
+strip_to(pull_r, 0, C_CSL, via=0)
+track(C_CSL, [(pull_l.s[1], 1), (-0.8, 2), (0.8, 2), (pull_r.s[0], 1)])
+riser(-0.8, 62.32, C_CSL)
+riser(0.8, 62.32, C_CSL)
 
 # LATB of the dynamic amplifier
 stack(latbd_n.s[0], 64.75)
-stack(latbd_p.s[0], 68.0)
-riser(latbd_n.s[0], casc_b.pady, 68.0)
+stack(latbd_p.s[0], PS2)
+riser(latbd_n.s[0], casc_b.pady, PS2)
 
 # SAMPLE and SAMPLEB
 riser(10.5, steer.pady, T3)
 track(T3, [(gate[(smp_n, 0)], 1), (10.5, 2)])
 stack(smp_n.s[0], 64.75)
-stack(smp_p.s[0], 68.0)
-riser(smp_n.s[0], 45.1, 68.0)
+stack(smp_p.s[0], PS2)
+riser(smp_n.s[0], 45.1, PS2)
 track(LAT_P, [(smp_n.s[0], 2), (padx(cs_up, 0), 1)])
 
 # preamplifier common source to its pull-up
-strip_to(cs_up, 0, 70.37, via=0)
-track(70.37, [(5.85, 2), (cs_up.s[0], 1)])
-riser(5.85, 46.4, 70.37)
+strip_to(cs_up, 0, C_CSP, via=0)
+track(C_CSP, [(5.85, 2), (cs_up.s[0], 1)])
+riser(5.85, 46.4, C_CSP)
 
 # CLKC down to the dynamic amplifier's tail
 stack(4.45, tail_d.pady)
 riser(4.45, tail_d.pady, T3)
+
+# an idle mirror of that riser keeps CLKC's coupling to LP and LN equal
+m3(-4.45, tail_d.pady, T3)
 
 # ------------------------------------------------------------------------------
 # Ports
@@ -603,7 +617,7 @@ label("SAMPLE", METAL2, 9.2, steer.pady)
 label("CLKC", METAL1, padx(tail_d, 0) + 0.3, tail_d.pady)
 label("COMP_P", METAL3, sr_n2.s[2], 66.2)
 label("COMP_N", METAL3, sr_n.s[0], 66.2)
-label("VDD", METAL1, 0.0, 70.98)
+label("VDD", METAL1, 0.0, RAIL)
 label("VSS", METAL1, -3.0, 44.18)
 
 # ------------------------------------------------------------------------------
