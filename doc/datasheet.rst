@@ -20,7 +20,9 @@ and synchronous SAR logic runs each conversion from the 130 MHz clock.
 
 Every figure in this datasheet comes from transistor-level simulation of the
 schematic netlists, with estimated wire loads, and names the run that made it.
-Nothing is drawn yet, and the model that carries the SNDR rows is not built.
+The comparator core has since been drawn (doc/notes/comp_core_layout.md), and
+the benches that hold it now simulate its extraction, but no figure below comes
+from that layout yet. The model that carries the SNDR rows is not built.
 
 2 Operating conditions
 ======================
@@ -178,10 +180,8 @@ sndr, model_agreement   the Python model is not built, so neither figure exists;
                         the stretch row sndr_stretch is printed unmeasured and
                         gates nothing
 flow, slack             the OpenROAD flow script of the SAR logic is not written
-comp_core layout        not drawn: no gdstk script, DRC, LVS or extraction, so
-                        every comparator row is schematic
-faults                  the circuit fault that moves a model figure and the
-                        layout fault are not written
+faults                  the circuit fault that moves a model figure is not
+                        written
 bootstrap tracking      the -70 dBc tracking budget at 5 MHz has no bench
 logic power             0.186 mW against a 0.1 mW share, as above
 ======================  ==========================================================

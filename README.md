@@ -2,7 +2,7 @@
 
 nevo-latch is a 10-bit, 10 MS/s differential SAR converter IP for IHP SG13G2 microcontrollers, built on sg13_lv devices. It runs from 1.08 to 1.32 V over -40 to 105 C, takes a 130 MHz clock and references of 0.25, 0.65 and 1.05 V from the chip, and converts a 1.6 V peak-to-peak differential input in thirteen clock cycles. Its comparator has a dynamic amplifier whose small cascodes are cut off while the latch regenerates, and a PMOS pull-up on the latch's common source that speeds its reset.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's transistors, resistors and capacitors. The SAR logic is synthesisable SystemVerilog, co-simulated with the transistors in ngspice and synthesised onto sg13g2_stdcell. This release is a first cut: every block works on transistors, nothing is drawn yet, and the Python model is not built.
+Every analog block is a hand-written SPICE subcircuit on the kit's transistors, resistors and capacitors. The SAR logic is synthesisable SystemVerilog, co-simulated with the transistors in ngspice and synthesised onto sg13g2_stdcell. This release is a first cut: every block works on transistors, the comparator core is drawn (layout/comp_core.py, DRC and LVS clean), the other blocks are not drawn yet, and the Python model is not built.
 
 ## 1 Block diagram
 
@@ -66,6 +66,7 @@ The sources are laid out by kind, as follows.
 | rtl/ | sar_logic.sv |
 | benches/ | ngspice decks named as their benches, the co-simulation and kit-cell wrappers of the logic, the logic's testbench |
 | model/ | measurement functions and the post scripts of the whole-converter benches |
+| layout/ | comp_core.py, the gdstk script that draws the comparator core into build/gds/ |
 | tools/ | gm/ID tables, synthesis of the logic to kit cells, plots |
 | signoff/ | the configuration, the copied limits file and the pending list |
 | tests/ | tests of the measurement code and the logic, cases/, fixtures/ and faults/ |

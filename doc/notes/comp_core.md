@@ -27,7 +27,7 @@ The table below lists the sizes of the dynamic amplifier and the latch. Every le
 
 | Cell | Device | Function | W / L |
 |---|---|---|---|
-| dynamp | XM1, XM2 | input pair, ng = 2 | 6 um / 0.2 um |
+| dynamp | XM1A, XM1B, XM2A, XM2B | input pair as a cross quad, ng = 2 a unit | 3 um / 0.2 um a unit |
 | dynamp | XM3, XM4 | cascodes | 1 um |
 | dynamp | XM5 | tail switch on CLKC | 0.5 um / 1 um |
 | dynamp | XM6, XM7 | PMOS resets | 1 um |
@@ -37,7 +37,7 @@ The table below lists the sizes of the dynamic amplifier and the latch. Every le
 | latch | XM11 to XM18 | LAT delay inverters | 0.5 um and 1 um / 0.15 um |
 | latch | XM41 to XM48 | NAND SR latch | 0.8 um |
 
-comp_core adds estimated wiring of 3 fF on OUTP, OUTN and LAT and 2 fF on LP, LN and CLKC.
+comp_core is drawn (comp_core_layout.md), and its wiring comes from the extracted layout. Before it was drawn, the schematic carried estimated wiring of 3 fF on OUTP, OUTN and LAT and 2 fF on LP, LN and CLKC, and the figures in section 5 are from that netlist.
 
 ## 4 Benches
 
@@ -81,4 +81,4 @@ Decision time at ss_cold is 1.014 ns, just over the 1.0 ns target and well withi
 
 The kickback is near 0.01 mV, 2 to 4% of the 0.4 mV limit. Run at tt alone, signoff takes 0.0074 mV for a figure printed without its unit prefix and leaves the row unmeasured, so the comp_kick bench needs as_printed = ["kick_mv"] in signoff/nevo_latch.toml.
 
-comp_noise and preamp_op instantiate the preamplifier and the dynamic amplifier directly, because their operating points hold nets that are internal to comp_core. Once comp_core is drawn, these two benches still simulate the schematic of those cells.
+comp_noise and preamp_op instantiate the preamplifier and the dynamic amplifier directly, because their operating points hold nets that are internal to comp_core. They still simulate the schematic of those cells, while every bench that instantiates comp_core simulates its extraction.
