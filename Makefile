@@ -56,6 +56,7 @@ pytest: build
 signoff: build
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/comp_core.toml
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------

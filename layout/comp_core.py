@@ -97,7 +97,7 @@ def m3(x, ya, yb):
 
 
 def track(y, points):
-    """Metal2 at y through points (x, kind); kind 1 drops a Via1, 2 a Via2."""
+    """Metal2 at y through points (x, kind); kind 0 passes, 1 drops a Via1, 2 a Via2, 12 both."""
     xs = [x for x, _ in points]
     m2(y, min(xs), max(xs))
     for x, kind in points:
@@ -135,9 +135,9 @@ class Mos:
     pass
 
 
-def mos(x0, y0, w, l, strips, gates, kind="n", side="bottom"):
+def mos(x0, y0, w, l, strips, gates, side="bottom"):
     """Fingers left to right; gates grouped into one pad per run of one net."""
-    pitch = l + 0.38
+    pitch = l + CUT + 2 * CUT_GATE
     count = len(gates)
     x1 = x0 + count * pitch + STRIP
     y1 = y0 + w
@@ -151,7 +151,7 @@ def mos(x0, y0, w, l, strips, gates, kind="n", side="bottom"):
     cuts = int((w - 0.14 + CUT_SPACE) / (CUT + CUT_SPACE) + 1e-6)
     span = cuts * CUT + (cuts - 1) * CUT_SPACE
     first = y0 + (w - span) / 2
-    reach = max(0.0, 0.45 - w)
+    reach = max(0.0, 0.45 - w)    # Metal1 area of a short strip
     for i in range(count + 1):
         xc = x0 + i * pitch + STRIP / 2
         dev.s.append(snap(xc))
@@ -172,12 +172,11 @@ def mos(x0, y0, w, l, strips, gates, kind="n", side="bottom"):
         poly0, poly1 = y0 - ENDCAP, pad1
     dev.pady = snap((pad0 + pad1) / 2)
     dev.pad0, dev.pad1 = pad0, pad1
-    lefts = [x0 + STRIP + 0.04 + j * pitch for j in range(count)]
+    lefts = [x0 + 0.07 + CUT + CUT_GATE + j * pitch for j in range(count)]
     for gl in lefts:
         rect(GATPOLY, gl, poly0, gl + l, poly1)
         square(CONT, gl + l / 2, dev.pady, CUT)
     dev.g = []
-    dev.gx = [snap(gl + l / 2) for gl in lefts]
     extra = max(0.0, (0.30 - l) / 2)
     j = 0
     while j < count:
@@ -194,7 +193,7 @@ def mos(x0, y0, w, l, strips, gates, kind="n", side="bottom"):
 
 
 def strip_to(dev, i, y, via=1):
-    """Extend strip i to reach y and drop a via there."""
+    """Extend strip i to reach y; via 0 none, 1 a Via1, 12 a stack."""
     x = dev.s[i]
     lo, hi = min(dev.y0, y - 0.15), max(dev.y1, y + 0.15)
     m1(x - WIRE1 / 2, lo, x + WIRE1 / 2, hi)
@@ -205,10 +204,10 @@ def strip_to(dev, i, y, via=1):
         via2(x, y)
 
 
-def pad_to(dev, g, y, x=None):
+def pad_to(dev, g, y):
     """Extend gate pad g as a 0.3 um Metal1 column to y."""
     _, bx0, bx1 = dev.g[g]
-    xc = (bx0 + bx1) / 2 if x is None else x
+    xc = (bx0 + bx1) / 2
     lo, hi = min(dev.pad0, y - 0.15), max(dev.pad1, y + 0.15)
     m1(xc - 0.15, lo, xc + 0.15, hi)
     return snap(xc)
@@ -401,11 +400,11 @@ C_COMP, C_CSL, C_LATCH, C_CSP = PBOT + 1.61, PBOT + 2.03, PBOT + 2.45, PBOT + 2.
 
 
 def nrow(x0, w, l, strips, gates):
-    return mos(x0, NTOP - w, w, l, strips, gates, "n", "top")
+    return mos(x0, NTOP - w, w, l, strips, gates, "top")
 
 
 def prow(x0, w, l, strips, gates):
-    return mos(x0, PBOT, w, l, strips, gates, "p", "bottom")
+    return mos(x0, PBOT, w, l, strips, gates, "bottom")
 
 
 def column(ndev, pdev, g):

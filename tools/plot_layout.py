@@ -53,7 +53,7 @@ def main():
     axes.set_aspect("equal")
     axes.set_xlabel("x, um")
     axes.set_ylabel("y, um")
-    axes.set_title("comp_core, build/gds/comp_core.gds")
+    axes.set_title("comp_core, %.1f um x %.1f um = %.1f um2" % (x1 - x0, y1 - y0, (x1 - x0) * (y1 - y0)))
     axes.legend(loc="lower left", fontsize=6, framealpha=0.9)
     figure.tight_layout()
     figure.savefig(png)
