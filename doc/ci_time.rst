@@ -43,6 +43,12 @@ On a machine with 2 cores the same 214 CPU-minutes would take at least 107
 minutes of wall time, close to CI's limit of 120 minutes. The CI time must come
 down before the model and the extracted comparator add their runs.
 
+``make signoff`` also runs ``signoff run signoff/comp_core.toml`` (DRC, LVS,
+extraction, comp_tdec on the extracted core at four corners and the layout
+fault). On commit 9516ffa it took 46 s of wall time and 2 min 49 s of user time.
+The converter benches that hold comp_core now simulate its extraction, and
+their run times have not been measured again.
+
 2 Against the plan
 ==================
 

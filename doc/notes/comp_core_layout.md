@@ -31,7 +31,7 @@ CLKC has an idle Metal3 riser at x = -4.45 that mirrors the one which feeds the 
 
 ## 3 Results
 
-The figures below come from one `signoff run signoff/comp_core.toml` (SIGNOFF PASS) on the layout of commit bab08d6, with comp_tdec on the extracted core at each corner, and from `signoff sim signoff/nevo_latch.toml` at tt on the extracted core and on the schematic.
+The figures below come from `signoff run signoff/comp_core.toml` (SIGNOFF PASS) on commit 9516ffa, with comp_tdec on the extracted core at each corner, and from `signoff sim signoff/nevo_latch.toml` at tt on the extracted core and on the schematic. The layout of commits bab08d6 and 9516ffa is the same shape for shape.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -46,7 +46,9 @@ The figures below come from one `signoff run signoff/comp_core.toml` (SIGNOFF PA
 | tdec_ns, tt | 0.481 ns | schematic without wire loads, comp_tdec |
 | kick_mv, tt | 0.0098 mV | extracted, comp_kick |
 | kick_mv, tt | 0.0078 mV | schematic without wire loads, comp_kick |
+| vos_mv, tt, no mismatch | -0.094 mV | extracted, comp_offset with --samples 0 |
+| vos_mv, tt, no mismatch | 0.031 mV | schematic without wire loads, comp_offset with --samples 0 |
 
-Decision time at ss_cold is 1.248 ns on the extracted core against 1.014 ns on the schematic with estimated wire loads, within the 1.8 ns limit and further over the 1.0 ns target. Offset, noise and the whole-converter rows have not been run on the extracted core yet. The loads set the height of the core, so the space beside them is empty.
+Decision time at ss_cold is 1.248 ns on the extracted core against 1.014 ns on the schematic with estimated wire loads, within the 1.8 ns limit and further over the 1.0 ns target. comp_offset resolves 0.06 mV, so the layout adds about 0.1 mV of systematic offset. The 30-sample offset row and the whole-converter rows have not been run on the extracted core yet, and comp_noise and preamp_op still simulate the schematic of the preamplifier and the dynamic amplifier. The loads set the height of the core, so the space beside them is empty.
 
 The planted fault tests/faults/comp_core_pair_via.patch leaves out the Via1 on the right-hand INP pad of the preamplifier pair, and the same run reports it caught by lvs.
