@@ -49,6 +49,8 @@ The figures below come from `signoff run signoff/comp_core.toml` (SIGNOFF PASS) 
 | vos_mv, tt, no mismatch | -0.094 mV | extracted, comp_offset with --samples 0 |
 | vos_mv, tt, no mismatch | 0.031 mV | schematic without wire loads, comp_offset with --samples 0 |
 
-Decision time at ss_cold is 1.248 ns on the extracted core against 1.014 ns on the schematic with estimated wire loads, within the 1.8 ns limit and further over the 1.0 ns target. comp_offset resolves 0.06 mV, so the layout adds about 0.1 mV of systematic offset. The 30-sample offset row and the whole-converter rows have not been run on the extracted core yet, and comp_noise and preamp_op still simulate the schematic of the preamplifier and the dynamic amplifier. The loads set the height of the core, so the space beside them is empty.
+Decision time at ss_cold is 1.248 ns on the extracted core against 1.014 ns on the schematic with estimated wire loads, within the 1.8 ns limit and further over the 1.0 ns target. The two front-end benches that hold comp_core were run once at tt on the extracted core with `signoff sim signoff/nevo_latch.toml`. fe_linearity gave resid_lsb = 0.041 LSB and parasitic_pct = 2.43 % (limits 0.25 LSB and 3 %), and dac_step gave resid_lsb = 0.031 LSB (limit 0.25 LSB).
+
+comp_offset resolves 0.06 mV, so the layout adds about 0.1 mV of systematic offset. The 30-sample offset row and the whole-converter rows have not been run on the extracted core yet, and comp_noise and preamp_op still simulate the schematic of the preamplifier and the dynamic amplifier. The loads set the height of the core, so the space beside them is empty.
 
 The planted fault tests/faults/comp_core_pair_via.patch leaves out the Via1 on the right-hand INP pad of the preamplifier pair, and the same run reports it caught by lvs.
