@@ -12,7 +12,7 @@ The comparator core is drawn by layout/comp_core.py, which writes build/gds/comp
 | NMOS row | latch NMOS with the LAT switch, buffers and SR latch NMOS mirrored about the axis, delay chain and LAT NAND on the left |
 | PMOS row | latch PMOS, resets and pull-ups, buffers and SR latch PMOS, every PMOS in one n-well with its tap rail |
 
-The NMOS row has its gates facing up and the PMOS row facing down, so a gate shared by both is one Metal1 column. VDD and VSS reach every band through two Metal3 spines on the right. The only ground is VSS, which every substrate tap joins.
+The NMOS row has its gates facing up and the PMOS row facing down, so a gate shared by both is one Metal1 column. VDD and VSS reach every band through two Metal3 spines on the right. The substrate ring is tied to VSS, the only ground, and the n-well to VDD through its tap rail.
 
 ## 2 Matching
 
@@ -26,6 +26,8 @@ The matched groups are drawn as follows.
 | Cascodes | one row above the quad in the order of the row below it (XM4 over B, XM3 over A), so XN and XP are mirror images of one another |
 | Latch and SR latch | cross-coupled pair in one diffusion with the LAT switch between its halves, XM6 as two halves, buffers and SR latch mirrored about the axis |
 | OUTP, OUTN, LP, LN | routed as mirrored pairs; where a pair must cross, its two tracks lie between the same two nets (LAT under LN and over LP, OUTP's crossing under XN and OUTN's over XP) |
+
+OUTP and OUTN rise from the loads to the dynamic amplifier as mirrored Metal3. Inside the preamplifier their tracks follow the pair's drains, so the OUTN track (outer A drains) is longer than the OUTP track, and both reach the clamps on the left. The extraction gives 7.13 fF of wiring on OUTP and 7.40 fF on OUTN, which changes the preamplifier's settling and not its balance.
 
 CLKC has an idle Metal3 riser at x = -4.45 that mirrors the one which feeds the dynamic amplifier's tail, because a 0.05 fF difference between the CLKC coupling of LP and LN is worth a few mV on those nodes. In the extraction every coupling of LP differs from that of LN by less than 0.03 fF, apart from each one's own buffer and cascode.
 
