@@ -1,104 +1,209 @@
-dac_step: residue of the b9 and b8 DAC steps 2.6 ns after each step
+dac_step: residue of the b9 and b8 DAC steps at the next CLKC rise, bits from kit cells
 * ==============================================================================
-* dac_step.sp    settling of the two largest DAC steps
+* dac_step.sp    b9 and b8 steps through the kit-cell bit chain
 * ==============================================================================
 
-.param tclk   = {1/fclk}
-.param tsamp  = {0.5n + 2*tclk}
-.param tstep1 = {tsamp + tclk + 0.3n}
-.param tstep2 = {tstep1 + tclk}
-.param tstop  = {tstep2 + tclk}
+.include cells/nevo_latch.sp
+
+.param tclk  = {1/fclk}
+.param lsb   = {2*(vrefp-vrefn)/1024}
+.param tstop = {5.5*tclk + 0.3n}
 
 * ------------------------------------------------------------------------------
-* Supply, references, bias
+* Supply, references, enable
 * ------------------------------------------------------------------------------
-VDD   VDD   0  {vdd}
-VRP   RPS   0  {vrefp}
-RRP   RPS   VREFP 10
-VRN   RNS   0  {vrefn}
-RRN   RNS   VREFN 10
-VEN   EN    0  {vdd}
-XBIAS EN    VBN VDD 0 bias
+VDD   vdd        0  {vdd}
+VREFP vrefp_src  0  {vrefp}
+VREFN vrefn_src  0  {vrefn}
+RREFP vrefp_src  vrefp 10
+RREFN vrefn_src  vrefn 10
+VEN   en_src     0  {vdd}
+REN   en_src     en 50
 
 * ------------------------------------------------------------------------------
-* Inputs at VCM, sampled once
+* Inputs, one LSB apart around VCM
 * ------------------------------------------------------------------------------
-VIN   INS   0  {vcm}
-RINP  INS   VINP 50
-RINN  INS   VINN 50
-VS    SS    0  pwl(0 0 0.5n 0 0.6n {vdd} {tsamp-0.1n} {vdd} {tsamp} 0)
-VSB   SBS   0  pwl(0 {vdd} 0.5n {vdd} 0.6n 0 {tsamp-0.1n} 0 {tsamp} {vdd})
-RS    SS    SAMPLE 50
-RSB   SBS   SAMPLE_B 50
-XBSP  VINP  TOPP SAMPLE SAMPLE_B VDD 0 bootstrap
-XBSN  VINN  TOPN SAMPLE SAMPLE_B VDD 0 bootstrap
+* The held input sits just above zero, where the b9 step leaves the top plates
+* furthest apart, and the bit pattern below is the one the comparator decides.
+VINP  inp_src    0  {vcm + lsb/2}
+VINN  inn_src    0  {vcm - lsb/2}
+RINP  inp_src    inp 50
+RINN  inn_src    inn 50
 
 * ------------------------------------------------------------------------------
-* Comparator as the top-plate load, CLKC held low
+* Clock, reset and register inputs
 * ------------------------------------------------------------------------------
-VCK   CKS   0  0
-RCK   CKS   CLKC 50
-XCMP  TOPP  TOPN VBN SAMPLE CLKC COMP_P COMP_N VDD 0 comp_core
+* CLK rises at n*tclk and falls half a period later. Reset is released in the
+* high half of cycle 0. The register inputs change 1 ns after a rising edge,
+* where the logic's own inputs change. SAMPLE is high from the fall of cycle 0
+* to the fall of cycle 2, CLKC runs from cycle 3, DOWN_P8 is registered at the
+* fall of cycle 3 (the b9 step) and UP_P7 at the fall of cycle 4 (the b8 step).
+VCLK  clk_src    0  pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
+RCLK  clk_src    clk 50
+VRST  rst_src    0  pwl(0 0 {0.25*tclk} 0 {0.25*tclk+100p} {vdd})
+RRST  rst_src    rst_n 50
+VDS   ds_src     0  pwl(0 {vdd} {2*tclk+1n} {vdd} {2*tclk+1.1n} 0)
+RDS   ds_src     d_sample 50
+VGC   gc_src     0  pwl(0 0 {2*tclk+1n} 0 {2*tclk+1.1n} {vdd})
+RGC   gc_src     clkc_enable 50
+VD8   d8_src     0  pwl(0 0 {3*tclk+1n} 0 {3*tclk+1.1n} {vdd})
+RD8   d8_src     d_down8 50
+VD7   d7_src     0  pwl(0 0 {4*tclk+1n} 0 {4*tclk+1.1n} {vdd})
+RD7   d7_src     d_up7 50
 
 * ------------------------------------------------------------------------------
-* Bit drivers
+* Kit-cell chain of the synthesised logic
 * ------------------------------------------------------------------------------
-* b9 moves bit 8 down on the P side and up on the N side, then b8 moves bit 7
-* back the other way. Each is a kit buffer, as the logic drives the arrays.
-VB8   B8S   0  pwl(0 0 {tstep1} 0 {tstep1+0.1n} {vdd})
-RB8   B8S   B8IN 50
-XBF8  DN8   B8IN VDD 0 sg13g2_buf_1
-VB7   B7S   0  pwl(0 0 {tstep2} 0 {tstep2+0.1n} {vdd})
-RB7   B7S   B7IN 50
-XBF7  UP7   B7IN VDD 0 sg13g2_buf_1
+* As in build/synth/sar_logic.sp and benches/sar_gates.sp. Other loads on CLK
+* (three clock gates and six registers) are left out, because 50 ohm sets the
+* edge there and delays are timed from CLK at the inverter's input.
+
+* falling-edge clock, loaded by all nineteen of its registers
+XCKB  clock_b   clk vdd 0 sg13g2_inv_4
+
+* sampling register and drivers
+XRS   sample_l   clock_b d_sample rst_n vdd 0 sg13g2_dfrbpq_1
+XIS   sample_b_l sample_l vdd 0 sg13g2_inv_1
+XBS   sample     sample_l   vdd 0 sg13g2_buf_1
+XBSB  sample_b   sample_b_l vdd 0 sg13g2_buf_1
+
+* comparator clock gate and driver
+XGC   clkc_l     clk clkc_enable vdd 0 sg13g2_lgcp_1
+XBC   clkc       clkc_l vdd 0 sg13g2_buf_4
+
+* bits 8 and 7 with the logic's own loads on each register output
+XRU8  up8_l      clock_b 0 rst_n vdd 0 sg13g2_dfrbpq_1
+XRD8  down8_l    clock_b d_down8 rst_n vdd 0 sg13g2_dfrbpq_1
+XRU7  up7_l      clock_b d_up7 rst_n vdd 0 sg13g2_dfrbpq_1
+XRD7  down7_l    clock_b 0 rst_n vdd 0 sg13g2_dfrbpq_1
+XLU8  nand_u8    up8_l 0 0 vdd 0 sg13g2_nand3_1
+XLD8  nand_d8    down8_l 0 0 vdd 0 sg13g2_nand3_1
+XLU7  nand_u7    up7_l 0 0 vdd 0 sg13g2_nand3_1
+XLD7  nand_d7    down7_l 0 0 vdd 0 sg13g2_nand3_1
+XOD8  dout9_l    0 down8_l rst_n vdd 0 sg13g2_dfrbpq_1
+XOD7  dout8_l    0 down7_l rst_n vdd 0 sg13g2_dfrbpq_1
+
+* bits 6 to 0, held at zero
+XRU6  up6_l      clock_b 0 rst_n vdd 0 sg13g2_dfrbpq_1
+XRU5  up5_l      clock_b 0 rst_n vdd 0 sg13g2_dfrbpq_1
+XRU4  up4_l      clock_b 0 rst_n vdd 0 sg13g2_dfrbpq_1
+XRU3  up3_l      clock_b 0 rst_n vdd 0 sg13g2_dfrbpq_1
+XRU2  up2_l      clock_b 0 rst_n vdd 0 sg13g2_dfrbpq_1
+XRU1  up1_l      clock_b 0 rst_n vdd 0 sg13g2_dfrbpq_1
+XRU0  up0_l      clock_b 0 rst_n vdd 0 sg13g2_dfrbpq_1
+XRD6  down6_l    clock_b 0 rst_n vdd 0 sg13g2_dfrbpq_1
+XRD5  down5_l    clock_b 0 rst_n vdd 0 sg13g2_dfrbpq_1
+XRD4  down4_l    clock_b 0 rst_n vdd 0 sg13g2_dfrbpq_1
+XRD3  down3_l    clock_b 0 rst_n vdd 0 sg13g2_dfrbpq_1
+XRD2  down2_l    clock_b 0 rst_n vdd 0 sg13g2_dfrbpq_1
+XRD1  down1_l    clock_b 0 rst_n vdd 0 sg13g2_dfrbpq_1
+XRD0  down0_l    clock_b 0 rst_n vdd 0 sg13g2_dfrbpq_1
+
+* bit drivers, as in sar_gates
+XBU8  up8   up8_l   vdd 0 sg13g2_buf_1
+XBU7  up7   up7_l   vdd 0 sg13g2_buf_1
+XBU6  up6   up6_l   vdd 0 sg13g2_buf_1
+XBU5  up5   up5_l   vdd 0 sg13g2_buf_1
+XBU4  up4   up4_l   vdd 0 sg13g2_buf_1
+XBU3  up3   up3_l   vdd 0 sg13g2_buf_1
+XBU2  up2   up2_l   vdd 0 sg13g2_buf_1
+XBU1  up1   up1_l   vdd 0 sg13g2_buf_1
+XBU0  up0   up0_l   vdd 0 sg13g2_buf_1
+XBD8  down8 down8_l vdd 0 sg13g2_buf_1
+XBD7  down7 down7_l vdd 0 sg13g2_buf_1
+XBD6  down6 down6_l vdd 0 sg13g2_buf_1
+XBD5  down5 down5_l vdd 0 sg13g2_buf_1
+XBD4  down4 down4_l vdd 0 sg13g2_buf_1
+XBD3  down3 down3_l vdd 0 sg13g2_buf_1
+XBD2  down2 down2_l vdd 0 sg13g2_buf_1
+XBD1  down1 down1_l vdd 0 sg13g2_buf_1
+XBD0  down0 down0_l vdd 0 sg13g2_buf_1
+
+* comparator outputs into the logic's input buffers
+XBCP  comp_p_l comp_p vdd 0 sg13g2_buf_2
+XBCN  comp_n_l comp_n vdd 0 sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
-* Arrays, N side with UP and DOWN swapped
+* Converter top
 * ------------------------------------------------------------------------------
-XDP   TOPP VREFP VREFN 0 UP7 0 0 0 0 0 0 0  DN8 0 0 0 0 0 0 0 0  VDD 0 dac
-XDN   TOPN VREFP VREFN DN8 0 0 0 0 0 0 0 0  0 UP7 0 0 0 0 0 0 0  VDD 0 dac
+* Both arrays, so each bit line carries the bit drivers of the P and N sides,
+* the bootstrap switches, the bias and the comparator on the top plates.
+XADC  inp inn vrefp vrefn en sample sample_b clkc
++ up8 up7 up6 up5 up4 up3 up2 up1 up0
++ down8 down7 down6 down5 down4 down3 down2 down1 down0
++ comp_p comp_n vdd 0 nevo_latch
 
-.ic v(TOPP)={vcm} v(TOPN)={vcm}
-.save v(TOPP) v(TOPN) v(DN8) v(UP7) v(VDD)
-.tran 5p {tstop}
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+* The top plates float until SAMPLE first rises and the SR latch has two
+* states, so both start defined.
+.ic v(xadc.topp)={vcm} v(xadc.topn)={vcm} v(comp_p)=0 v(comp_n)={vdd}
+
+.save v(clk) v(clkc) v(down8) v(up7) v(xadc.topp) v(xadc.topn) v(vdd) v(vrefp_src) v(vrefn_src)
+* The step is bounded at 20 ps. Against 5 ps this moved the residue by 0.001 LSB
+* at tt and cut the run from 253 to 109 s.
+.tran 20p {tstop} 0 20p
 
 .control
 run
-let vd = v(topp) - v(topn)
-let lsb = 1.5625e-3
+let vd = v(xadc.topp) - v(xadc.topn)
 let half = v(vdd)[0] / 2
+let lsb = 2 * (v(vrefp_src)[0] - v(vrefn_src)[0]) / 1024
 
 * a failed meas keeps its old value, so every result starts at a sentinel
-let t1 = -1
-let t2 = -1
-let v1 = 1e3
-let v2 = 1e3
-let s1 = -1e3
-let s2 = -1e3
-meas tran t1 when v(dn8)=half rise=1
-meas tran t2 when v(up7)=half rise=1
+let fall9 = -1
+let fall8 = -1
+let fall_end = -1
+let line9 = -1
+let line8 = -1
+let read9 = -1
+let read8 = -1
+let v_before = 1e3
+let v_read9 = 1e3
+let v_set9 = 1e3
+let v_read8 = 1e3
+let v_set8 = 1e3
 
-* settled value at the end of each bit period
-let ta = t1 + 2.6n
-let tb = t2 + 2.6n
-let tas = t2 - 0.2n
-let tbs = t2 + 7.4n
-meas tran v1 find vd at=$&ta
-meas tran s1 find vd at=$&tas
-meas tran v2 find vd at=$&tb
-meas tran s2 find vd at=$&tbs
+* registering edges and bit lines
+meas tran fall9 when v(clk)=half fall=4
+meas tran fall8 when v(clk)=half fall=5
+meas tran fall_end when v(clk)=half fall=6
+meas tran line9 when v(down8)=half rise=1
+meas tran line8 when v(up7)=half rise=1
 
-if t1 > 0 & t2 > 0 & v1 < 1e2 & v2 < 1e2 & s1 > -1e2 & s2 > -1e2
-  let r1 = (v1 - s1) / lsb
-  let r2 = (v2 - s2) / lsb
-  let step1 = (s1 - vd[0]) / lsb
-  let resid_lsb = abs(r1)
-  if abs(r2) > resid_lsb
-    let resid_lsb = abs(r2)
+if fall9 > 0 & fall8 > 0 & fall_end > 0 & line9 > 0 & line8 > 0
+  * residue read at the next CLKC rise at the comparator
+  meas tran read9 when v(clkc)=half rise=1 td=$&fall9
+  meas tran read8 when v(clkc)=half rise=1 td=$&fall8
+
+  * settled value just before the next registering edge, comparator latched
+  meas tran v_before find vd at=$&fall9
+  meas tran v_read9 find vd at=$&read9
+  meas tran v_set9 find vd at=$&fall8
+  meas tran v_read8 find vd at=$&read8
+  meas tran v_set8 find vd at=$&fall_end
+end
+
+if read9 > 0 & read8 > 0 & v_before < 1e2 & v_read9 < 1e2 & v_set9 < 1e2 & v_read8 < 1e2 & v_set8 < 1e2
+  let step_b9_lsb = (v_set9 - v_before) / lsb
+  let resid_b9_lsb = (v_read9 - v_set9) / lsb
+  let resid_b8_lsb = (v_read8 - v_set8) / lsb
+  let resid_lsb = abs(resid_b9_lsb)
+  if abs(resid_b8_lsb) > resid_lsb
+    let resid_lsb = abs(resid_b8_lsb)
   end
-  echo "step_b9_lsb = $&step1"
-  echo "resid_b9_lsb = $&r1"
-  echo "resid_b8_lsb = $&r2"
+  let delay_b9_ns = (line9 - fall9) * 1e9
+  let delay_b8_ns = (line8 - fall8) * 1e9
+  let settle_b9_ns = (read9 - line9) * 1e9
+  let settle_b8_ns = (read8 - line8) * 1e9
+  echo "step_b9_lsb = $&step_b9_lsb"
+  echo "delay_b9_ns = $&delay_b9_ns"
+  echo "delay_b8_ns = $&delay_b8_ns"
+  echo "settle_b9_ns = $&settle_b9_ns"
+  echo "settle_b8_ns = $&settle_b8_ns"
+  echo "resid_b9_lsb = $&resid_b9_lsb"
+  echo "resid_b8_lsb = $&resid_b8_lsb"
   echo "resid_lsb = $&resid_lsb"
 else
   echo "dac_step: a measure failed"
