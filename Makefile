@@ -9,7 +9,7 @@ CONFIG    := signoff/nevo_latch.toml
 
 export PDK_ROOT
 
-.PHONY: all build cosim synth test pytest signoff converter sine tables clean
+.PHONY: all build cosim synth test pytest signoff converter sine crossings tables clean
 
 all: build
 
@@ -64,6 +64,30 @@ converter: build
 sine: build
 	signoff sim $(CONFIG) adc_sine --corner tt
 	@cat build/signoff/nevo_latch.sim.adc_sine/spec/adc_sine/tt/post.log
+
+# ------------------------------------------------------------------------------
+# Crossings, outside CI
+# ------------------------------------------------------------------------------
+# One bench of each block at every crossing, one run at a time, each log in
+# build/crossings. A case is name/corner or name/corner/at.
+
+CROSSINGS       := tools/crossings.toml
+CROSSED_BENCHES := bias_start boot_stress dac_step comp_tdec comp_kick preamp_op
+CROSSED_CASES   := ss_cold/ss_cold ff_low/ff_hot/vdd=1.08 ff_cold/ff_hot/temp=-40 \
+                   ss_bcs/ss_bcs ff_wcs/ff_wcs
+
+crossings:
+	@mkdir -p build/crossings; failed=0; \
+	for case in $(CROSSED_CASES); do \
+	    IFS=/; set -- $$case; unset IFS; \
+	    for bench in $(CROSSED_BENCHES); do \
+	        log=build/crossings/$$bench.$$1.log; \
+	        echo "signoff sim $(CROSSINGS) $$bench --corner $$2 $${3:+--at $$3}" | tee $$log; \
+	        signoff sim $(CROSSINGS) $$bench --corner $$2 $${3:+--at $$3} >>$$log 2>&1 || failed=1; \
+	        tail -n +2 $$log; \
+	    done; \
+	done; \
+	exit $$failed
 
 clean:
 	rm -rf build
