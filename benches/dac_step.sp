@@ -7,7 +7,7 @@ dac_step: residue of the b9 and b8 DAC steps at the next CLKC rise, bits from ki
 
 .param tclk  = {1/fclk}
 .param lsb   = {2*(vrefp-vrefn)/1024}
-.param tstop = {5.5*tclk + 0.3n}
+.param tstop = {7*tclk + 0.6n}
 
 * ------------------------------------------------------------------------------
 * Supply, references, enable
@@ -36,8 +36,9 @@ RINN  inn_src    inn 50
 * CLK rises at n*tclk and falls half a period later. Reset is released in the
 * high half of cycle 0. The register inputs change 1 ns after a rising edge,
 * where the logic's own inputs change. SAMPLE is high from the fall of cycle 0
-* to the fall of cycle 2, CLKC runs from cycle 3, DOWN_P8 is registered at the
-* fall of cycle 3 (the b9 step) and UP_P7 at the fall of cycle 4 (the b8 step).
+* to the fall of cycle 2, and CLKC runs from cycle 3 on. DOWN_P8 is registered
+* at the fall of cycle 3 (the b9 step) and UP_P7 at the fall of cycle 5 (the b8
+* step), so each step is followed by one whole cycle with no step.
 VCLK  clk_src    0  pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
 RCLK  clk_src    clk 50
 VRST  rst_src    0  pwl(0 0 {0.25*tclk} 0 {0.25*tclk+100p} {vdd})
@@ -48,7 +49,7 @@ VGC   gc_src     0  pwl(0 0 {2*tclk+1n} 0 {2*tclk+1.1n} {vdd})
 RGC   gc_src     clkc_enable 50
 VD8   d8_src     0  pwl(0 0 {3*tclk+1n} 0 {3*tclk+1.1n} {vdd})
 RD8   d8_src     d_down8 50
-VD7   d7_src     0  pwl(0 0 {4*tclk+1n} 0 {4*tclk+1.1n} {vdd})
+VD7   d7_src     0  pwl(0 0 {5*tclk+1n} 0 {5*tclk+1.1n} {vdd})
 RD7   d7_src     d_up7 50
 
 * ------------------------------------------------------------------------------
@@ -154,41 +155,47 @@ let lsb = 2 * (v(vrefp_src)[0] - v(vrefn_src)[0]) / 1024
 * a failed meas keeps its old value, so every result starts at a sentinel
 let fall9 = -1
 let fall8 = -1
-let fall_end = -1
 let line9 = -1
 let line8 = -1
 let read9 = -1
 let read8 = -1
+let ref9 = -1
+let ref8 = -1
 let v_before = 1e3
 let v_read9 = 1e3
-let v_set9 = 1e3
+let v_ref9 = 1e3
 let v_read8 = 1e3
-let v_set8 = 1e3
+let v_ref8 = 1e3
 
 * registering edges and bit lines
 meas tran fall9 when v(clk)=half fall=4
-meas tran fall8 when v(clk)=half fall=5
-meas tran fall_end when v(clk)=half fall=6
+meas tran fall8 when v(clk)=half fall=6
 meas tran line9 when v(down8)=half rise=1
 meas tran line8 when v(up7)=half rise=1
 
-if fall9 > 0 & fall8 > 0 & fall_end > 0 & line9 > 0 & line8 > 0
-  * residue read at the next CLKC rise at the comparator
+* The residue is read at the next CLKC rise at the comparator and compared with
+* the following CLKC rise, where no step came between. Both are read with the
+* comparator in the same phase, because its evaluation at this large input
+* pulls the top plates by up to 0.7 LSB and they take most of a period to recover.
+if fall9 > 0 & fall8 > 0 & line9 > 0 & line8 > 0
   meas tran read9 when v(clkc)=half rise=1 td=$&fall9
+  meas tran ref9 when v(clkc)=half rise=2 td=$&fall9
   meas tran read8 when v(clkc)=half rise=1 td=$&fall8
-
-  * settled value just before the next registering edge, comparator latched
-  meas tran v_before find vd at=$&fall9
-  meas tran v_read9 find vd at=$&read9
-  meas tran v_set9 find vd at=$&fall8
-  meas tran v_read8 find vd at=$&read8
-  meas tran v_set8 find vd at=$&fall_end
+  meas tran ref8 when v(clkc)=half rise=2 td=$&fall8
 end
 
-if read9 > 0 & read8 > 0 & v_before < 1e2 & v_read9 < 1e2 & v_set9 < 1e2 & v_read8 < 1e2 & v_set8 < 1e2
-  let step_b9_lsb = (v_set9 - v_before) / lsb
-  let resid_b9_lsb = (v_read9 - v_set9) / lsb
-  let resid_b8_lsb = (v_read8 - v_set8) / lsb
+if read9 > 0 & ref9 > 0 & read8 > 0 & ref8 > 0
+  meas tran v_before find vd at=$&fall9
+  meas tran v_read9 find vd at=$&read9
+  meas tran v_ref9 find vd at=$&ref9
+  meas tran v_read8 find vd at=$&read8
+  meas tran v_ref8 find vd at=$&ref8
+end
+
+if v_before < 1e2 & v_read9 < 1e2 & v_ref9 < 1e2 & v_read8 < 1e2 & v_ref8 < 1e2
+  let step_b9_lsb = (v_ref9 - v_before) / lsb
+  let resid_b9_lsb = (v_read9 - v_ref9) / lsb
+  let resid_b8_lsb = (v_read8 - v_ref8) / lsb
   let resid_lsb = abs(resid_b9_lsb)
   if abs(resid_b8_lsb) > resid_lsb
     let resid_lsb = abs(resid_b8_lsb)
