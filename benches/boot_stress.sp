@@ -46,7 +46,8 @@ run
 * ------------------------------------------------------------------------------
 * One row a device: drain, gate, source, bulk, and 1 where gate-bulk counts only
 * while the channel is off. A row must follow the cell when a device is added or
-* rewired. Inner nodes are xb.NAME, and vss is the ground.
+* rewired. Inner nodes are xb.NAME, and vss is the ground (not gnd, which
+* ngspice takes for node 0 and then finds no vector of that name).
 let vss = 0 * v(vdd)
 set table = ( )
 *                          drain   gate      source  bulk    off only
