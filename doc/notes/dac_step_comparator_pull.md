@@ -10,4 +10,4 @@ The top plates had settled before the read. The waveform of the same deck at ff_
 
 ## 3 Fix
 
-Each step is now followed by one whole cycle with no step, and the residue is the difference between the voltage at the next CLKC rise and at the CLKC rise after it, so both are read with the comparator in the same phase. With this the same deck at ff_hot prints resid_lsb = 0.028 (scratch run). The disturbance itself is not part of this row. comp_kick bounds it only at 1 mV inputs, and its effect on whole conversions shows in adc_dc and adc_sine.
+Each step is now followed by one whole cycle with no step, and the residue is the difference between the voltage at the next CLKC rise and at the CLKC rise after it, so both are read with the comparator in the same phase. With this, `signoff sim signoff/nevo_latch.toml dac_step --corner C` prints resid_lsb = 0.0094 at tt, 0.0115 at ss_cold, 0.0176 at ss_hot and 0.0280 at ff_hot (schematic), and CLK falling to the bit line takes 0.62 ns (bit 8) and 0.55 ns (bit 7) at ss_cold. The disturbance itself is not part of this row. comp_kick bounds it only at 1 mV inputs, and its effect on whole conversions shows in adc_dc and adc_sine.
