@@ -67,6 +67,18 @@ CLK fall to bit 7 line, ns (dac_step)        0.554    0.345    0.240    0.554   
 Bias overshoot at EN, % (bias_start)         0.55     1.93     46.5     0.42     20.2
 ===========================================  =======  =======  =======  =======  =======
 
+The comparator's rows were run again once its core was drawn, on the
+extracted core of layout/comp_core.py (``make crossings
+CROSSED_BENCHES="comp_tdec comp_kick"`` on the merged tree, with the cross-quad
+dynamic amplifier). The table below gives those figures.
+
+===========================================  =======  =======  =======  =======  =======  =======
+Figure (bench), extracted core               Limit    ss_cold  ff_low   ff_cold  ss_bcs   ff_wcs
+===========================================  =======  =======  =======  =======  =======  =======
+Decision time at 1 mV, ns (comp_tdec)        <= 1.8   1.248    0.646    0.387    1.245    0.444
+Kickback, mV (comp_kick)                     <= 0.4   0.0071   0.0127   0.0127   0.0079   0.0141
+===========================================  =======  =======  =======  =======  =======  =======
+
 3 Misses
 ========
 
@@ -75,7 +87,12 @@ gain at ff_cold. Both follow the drop across its load resistors, which is
 largest where the constant-gm tail is largest, and the gain also rises with the
 input pair's gm/ID at -40 C. doc/notes/preamp_crossings.md gives the figures.
 Nothing was changed for them, and neither case is kept as a row until the
-preamplifier meets it.
+preamplifier meets it. Both stand in signoff/pending with their figures
+(crossing_preamp_output_cm and crossing_preamp_gain). Neither can be mended by
+the load resistor alone. Scaling it to give 0.73 V at ff_low would take the
+gain at ss_hot from 4.12 to about 3.7, below its row, so the fix needs a tail
+that rises less at ff and 105 C or a wider input pair, and with it new figures
+for offset, top-plate parasitics and kickback.
 
 Every other block meets every row in every case, so no crossing row was added
 to signoff/nevo_latch.toml and signoff/crossings.toml is not needed.
