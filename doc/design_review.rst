@@ -125,3 +125,73 @@ A second reading of the plan found the case below. It held for the plan.
        conversions after it.
      - adc_dc and adc_sine (bias_ua printed, bias_settle_pct against the own
        rows adc_bias and adc_sine_bias)
+
+3 Findings of the third review
+==============================
+
+A reading of the plan for corners, layout, model and flow, against the first
+cut as built and its measured figures, found the cases below. Each is entered
+with the run that shows it fixed, or the reason that it is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - adc_sine sets CI's wall time. 67 CPU-minutes for 17 conversions, and
+       signoff started it after the comparator benches, so CI took 74
+       minutes.
+     - high
+     - ADC_SINE_FIX
+     - ADC_SINE_COVER
+   * - 12
+     - A model run as planned (decision time at four inputs, offset, noise,
+       DAC weights and the front end's charge error at three inputs) costs
+       about 5.8 CPU-minutes, so 24 runs add about 139 CPU-minutes to CI.
+     - high
+     - Per sample the model simulates only what mismatch changes (DAC
+       weights, offset, noise), takes kickback from its decision-time deck
+       and the front end's gain from the top-plate capacitance, and is timed
+       on one real run before it is budgeted.
+     - Open: the model is not built yet, and its rows (sndr,
+       model_agreement) stand in signoff/pending.
+   * - 13
+     - No bench showed the delay from the falling edge of CLK to the DAC
+       inverters at ss_cold, where a clock gate on the DAC-bit registers
+       would add 0.11 to 0.22 ns to about 0.7 ns.
+     - medium
+     - dac_step drives bits 8 and 7 from CLK through 50 ohm, the logic's
+       clock inverter, its flip-flops and bit buffers, into both arrays and
+       the comparator, and reads the residue at the next CLKC rise. Without a
+       gate the bit-8 line moves 0.616 ns after CLK falls at ss_cold and the
+       residue is 0.012 LSB. The logic has no DAC-bit clock gate yet, so this
+       is the baseline against which the gate is measured.
+     - dac_step (resid_lsb, delay_b9_ns, delay_b8_ns) at every corner
+   * - 14
+     - The preamplifier pair's ABBA BAAB order cannot be drawn in one
+       diffusion, because the strip between fingers 4 and 5 is a drain of
+       both devices and shorts OUTP to OUTN.
+     - medium
+     - The pair is one diffusion of dummy A A B B B B A A dummy with the
+       common-source strips outermost, and the dummies have drain, gate and
+       source on the common source. The dynamic amplifier's pair is a cross
+       quad of separate diffusions, with the cascodes in a row above it.
+     - signoff/comp_core.toml (drc, lvs: 66 devices, the dummies dropped),
+       decision time on the extracted core at every corner
+   * - 15
+     - Two crossings could not be kept as rows as planned: ``at`` reaches
+       only vdd and temp, and no ``at`` reaches the resistor and capacitor
+       corners.
+     - medium
+     - ff at 1.08 V is ff_hot with ``at = {vdd = 1.08}``, ff cold is ff_hot
+       with ``at = {temp = -40}``, and the passive crossings are corners of
+       tools/crossings.toml, outside signoff/, so that CI does not run every
+       row at them.
+     - ``make crossings``, doc/crossings.rst. The preamplifier misses its
+       output common mode at ff, 1.08 V, 105 C and its gain at ff, 1.32 V,
+       -40 C, and both stand in signoff/pending.
