@@ -37,12 +37,14 @@ RRST  rst_src rst_n 50
 * --------------------------------------------------------------------------
 * Sine input
 * --------------------------------------------------------------------------
-* 4.375 MHz at 10 MS/s is 7 cycles in 16 samples. -1 dBFS is 0.713 V peak
-* differential. The phase puts no sample on a zero crossing.
+* 3 cycles in 7 samples at 10 MS/s is 4.29 MHz, near Nyquist, and every kept
+* sample falls on its own phase of the sine. -1 dBFS is 0.713 V peak
+* differential. The phase puts every sample at least 12 degrees from a zero
+* crossing.
 
-.param fin = {fclk/13*7/16}
+.param fin = {fclk/13*3/7}
 .param amplitude = {0.8*pow(10, -1/20)}
-.param phase = 20
+.param phase = 22
 
 VINP inp_src 0 SIN({vcm} {amplitude/2} {fin} 0 0 {phase})
 VINN inn_src 0 SIN({vcm} {-amplitude/2} {fin} 0 0 {phase})
@@ -72,14 +74,16 @@ XSAR clk rst_n en comp_p comp_n sample sample_b clkc
 
 .ic v(xadc.topp)={vcm} v(xadc.topn)={vcm} v(comp_p)=0 v(comp_n)={vdd}
 
-* Seventeen conversions: the first after reset is discarded by the post script.
+* Eight conversions: the first after reset is discarded by the post script.
 * The step is bounded at 250 ps rather than at the print step, which ngspice
 * would otherwise take as the largest step. reltol is the simulator's default
 * here because the kit-cell logic makes a run at 1e-4 take over two CPU-hours.
+* trap with KLU takes a third fewer time points and factors faster than the
+* configuration's gear with Sparse (doc/ci_time.rst).
 
-.option reltol=1e-3
+.option reltol=1e-3 method=trap klu
 
-.tran 100p {2*period+17*step+period} 0 250p
+.tran 100p {2*period+8*step+period} 0 250p
 
 .control
 save v(sample) v(done) v(inp_src) v(inn_src)

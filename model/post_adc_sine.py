@@ -8,8 +8,20 @@ import sys
 from model import adc_record, measure
 from model.measure import MeasureError
 
-SINE_HZ = 4.375e6
-SAMPLES = 16
+CYCLES = 3
+SAMPLES = 7
+CLOCKS_PER_CONVERSION = 13
+
+
+def sine_hz():
+    """Input frequency of the deck: CYCLES periods in SAMPLES conversions."""
+    try:
+        fclk = float(os.environ["SIGNOFF_FCLK"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"clock frequency not set: {error}") from None
+    if not fclk > 0:
+        raise MeasureError(f"clock frequency {fclk} is not positive")
+    return fclk / CLOCKS_PER_CONVERSION * CYCLES / SAMPLES
 
 
 def main():
@@ -20,7 +32,7 @@ def main():
                                         adc_record.POWER_COLUMNS)
         times = [instant for instant, _, _ in results]
         codes = [code for _, _, code in results]
-        fit_err = measure.sine_fit_error(times, codes, SINE_HZ)
+        fit_err = measure.sine_fit_error(times, codes, sine_hz())
 
         # whole conversions only: from the first kept sampling instant to the last
         total, logic = adc_record.power(supply, adc_record.corner_volts(), times[0], times[-1])

@@ -63,11 +63,15 @@ def test_post_adc_dc_fails_with_too_few_conversions(tmp_path, monkeypatch, capsy
 # Sine
 # ------------------------------------------------------------------------------
 
-def _sine_case(tmp_path, bad_code=None):
+SINE_ENVIRONMENT = (("SIGNOFF_VDD", "1.2"), ("SIGNOFF_VREFP", "1.05"),
+                    ("SIGNOFF_VREFN", "0.25"), ("SIGNOFF_FCLK", "130000000.0"))
+
+
+def _sine_case(tmp_path, monkeypatch, bad_code=None):
     from model import post_adc_sine
     period = 1 / 130e6
-    instants = 1.5 * period + 13 * period * np.arange(17)
-    vdiffs = 0.713 * np.sin(2 * np.pi * 4.375e6 * instants + 0.35)
+    instants = 1.5 * period + 13 * period * np.arange(8)
+    vdiffs = 0.713 * np.sin(2 * np.pi * 10e6 * 3 / 7 * instants + 0.35)
     codes = [measure.ideal_code(v) for v in vdiffs]
     if bad_code is not None:
         codes[bad_code] += 9
@@ -77,16 +81,18 @@ def _sine_case(tmp_path, bad_code=None):
         handle.write(" time i(vdd) i(vddl) i(vrefp) i(vrefn)\n")
         for t in times:
             handle.write(f" {t:.9e} -1.0e-04 -1.0e-04 -2.0e-05 2.0e-05\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name, value in SINE_ENVIRONMENT:
+        monkeypatch.setenv(name, value)
     return post_adc_sine
 
 
 def test_post_adc_sine_fit_and_power(tmp_path, monkeypatch, capsys):
-    post_adc_sine = _sine_case(tmp_path)
-    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2"),
-                        ("SIGNOFF_VREFP", "1.05"), ("SIGNOFF_VREFN", "0.25")):
-        monkeypatch.setenv(name, value)
+    post_adc_sine = _sine_case(tmp_path, monkeypatch)
     assert post_adc_sine.main() == 0
-    figures = _figures(capsys.readouterr().out)
+    output = capsys.readouterr().out
+    figures = _figures(output)
+    assert output.count("conversion at") == 7
     assert figures["fit_err_lsb"] < 1.0
     expected_mw = (1.2 * 200e-6 + 1.05 * 20e-6 - 0.25 * 20e-6) * 1e3
     assert figures["power_mw"] == pytest.approx(expected_mw, rel=1e-3)
@@ -94,19 +100,39 @@ def test_post_adc_sine_fit_and_power(tmp_path, monkeypatch, capsys):
 
 
 def test_post_adc_sine_sees_one_bad_code(tmp_path, monkeypatch, capsys):
-    post_adc_sine = _sine_case(tmp_path, bad_code=6)
-    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2"),
-                        ("SIGNOFF_VREFP", "1.05"), ("SIGNOFF_VREFN", "0.25")):
-        monkeypatch.setenv(name, value)
+    # a 3-parameter fit of 7 evenly spread phases leaves 4/7 of a lone error
+    post_adc_sine = _sine_case(tmp_path, monkeypatch, bad_code=4)
     assert post_adc_sine.main() == 0
-    assert _figures(capsys.readouterr().out)["fit_err_lsb"] > 6.0
+    assert _figures(capsys.readouterr().out)["fit_err_lsb"] > 4.5
+
+
+def test_post_adc_sine_sees_wrong_frequency(tmp_path, monkeypatch, capsys):
+    # codes of the deck's sine read at twice the clock no longer fit
+    post_adc_sine = _sine_case(tmp_path, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_FCLK", "260000000.0")
+    assert post_adc_sine.main() == 0
+    assert _figures(capsys.readouterr().out)["fit_err_lsb"] > 50
+
+
+def test_post_adc_sine_fails_without_clock(tmp_path, monkeypatch, capsys):
+    post_adc_sine = _sine_case(tmp_path, monkeypatch)
+    monkeypatch.delenv("SIGNOFF_FCLK")
+    assert post_adc_sine.main() == 1
+    assert "fit_err_lsb" not in capsys.readouterr().out
+
+
+def test_post_adc_sine_fails_with_too_few_conversions(tmp_path, monkeypatch, capsys):
+    post_adc_sine = _sine_case(tmp_path, monkeypatch)
+    period = 1 / 130e6
+    instants = 1.5 * period + 13 * period * np.arange(7)
+    vdiffs = 0.713 * np.sin(2 * np.pi * 10e6 * 3 / 7 * instants + 0.35)
+    _write_record(tmp_path / "adc_sine.dat", [measure.ideal_code(v) for v in vdiffs], list(vdiffs))
+    assert post_adc_sine.main() == 1
+    assert "fit_err_lsb" not in capsys.readouterr().out
 
 
 def test_post_adc_sine_fails_without_power_record(tmp_path, monkeypatch, capsys):
-    post_adc_sine = _sine_case(tmp_path)
+    post_adc_sine = _sine_case(tmp_path, monkeypatch)
     (tmp_path / "adc_sine_power.dat").unlink()
-    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2"),
-                        ("SIGNOFF_VREFP", "1.05"), ("SIGNOFF_VREFN", "0.25")):
-        monkeypatch.setenv(name, value)
     assert post_adc_sine.main() == 1
     assert "power_mw" not in capsys.readouterr().out
