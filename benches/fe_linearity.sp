@@ -129,7 +129,10 @@ XFU0  UP0   U0I VDD 0 sg13g2_buf_1
 
 .ic v(TOPP)={vcm} v(TOPN)={vcm}
 .save v(TOPP) v(TOPN) v(TCLK)
-.tran 10p {t0+6*tslot}
+* ngspice takes the print step as the largest step unless one is given, which
+* walked the whole run in 10 ps steps. 250 ps leaves the edges to the
+* truncation-error control and moves no residue by more than 0.01 mV.
+.tran 10p {t0+6*tslot} 0 250p
 
 .control
 run
