@@ -39,12 +39,12 @@ RRST  rst_src rst_n 50
 * --------------------------------------------------------------------------
 * 3 cycles in 7 samples at 10 MS/s is 4.29 MHz, near Nyquist, and every kept
 * sample falls on its own phase of the sine. -1 dBFS is 0.713 V peak
-* differential. The phase puts every sample at least 12 degrees from a zero
-* crossing.
+* differential. The phase puts the seven kept samples on seven different
+* levels, none nearer than 80 mV to zero (doc/notes/adc_sine_phase.md).
 
 .param fin = {fclk/13*3/7}
 .param amplitude = {0.8*pow(10, -1/20)}
-.param phase = 22
+.param phase = 15.6
 
 VINP inp_src 0 SIN({vcm} {amplitude/2} {fin} 0 0 {phase})
 VINN inn_src 0 SIN({vcm} {-amplitude/2} {fin} 0 0 {phase})
