@@ -100,11 +100,17 @@ XSAR clk rst_n en comp_p comp_n sample sample_b clkc
 
 * Nine conversions: the first after reset is discarded by the post script.
 * The step is bounded at 250 ps rather than at the print step, which ngspice
-* would otherwise take as the largest step.
+* would otherwise take as the largest step. trap replaces the configuration's
+* gear, and xtrtol keeps the truncation tolerance at its default of 7, which
+* ngspice otherwise lowers to 1 for the co-simulation's XSPICE devices. Both
+* cut the time points to less than half (doc/ci_time.rst).
+
+.option method=trap
 
 .tran 100p {2*period+9*step+period} 0 250p
 
 .control
+set xtrtol=7
 save v(sample) v(done) v(inp_src) v(inn_src)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + @n.xadc.xbias.xm6.nsg13_lv_nmos[ids]
