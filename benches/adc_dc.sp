@@ -100,12 +100,9 @@ XSAR clk rst_n en comp_p comp_n sample sample_b clkc
 
 * Nine conversions: the first after reset is discarded by the post script.
 * The step is bounded at 250 ps rather than at the print step, which ngspice
-* would otherwise take as the largest step. trap replaces the configuration's
-* gear, and xtrtol keeps the truncation tolerance at its default of 7, which
-* ngspice otherwise lowers to 1 for the co-simulation's XSPICE devices. Both
-* cut the time points to less than half (doc/ci_time.rst).
-
-.option method=trap
+* would otherwise take as the largest step. xtrtol keeps the truncation
+* tolerance at its default of 7, which ngspice otherwise lowers to 1 for the
+* co-simulation's XSPICE devices (doc/notes/adc_dc_trtol.md).
 
 .tran 100p {2*period+9*step+period} 0 250p
 
