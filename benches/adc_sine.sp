@@ -78,10 +78,10 @@ XSAR clk rst_n en comp_p comp_n sample sample_b clkc
 * The step is bounded at 250 ps rather than at the print step, which ngspice
 * would otherwise take as the largest step. reltol is the simulator's default
 * here because the kit-cell logic makes a run at 1e-4 take over two CPU-hours.
-* trap with KLU takes a third fewer time points and factors faster than the
-* configuration's gear with Sparse (doc/ci_time.rst).
+* KLU factors the matrix in a third of Sparse's time. trap is kept out
+* because the supply currents ring under it (doc/notes/adc_sine_trap.md).
 
-.option reltol=1e-3 method=trap klu
+.option reltol=1e-3 klu
 
 .tran 100p {2*period+8*step+period} 0 250p
 
