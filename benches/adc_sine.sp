@@ -78,7 +78,7 @@ XSAR clk rst_n en comp_p comp_n sample sample_b clkc
 * The step is bounded at 250 ps rather than at the print step, which ngspice
 * would otherwise take as the largest step. reltol is the simulator's default
 * here because the kit-cell logic makes a run at 1e-4 take over two CPU-hours.
-* KLU factors the matrix in a third of Sparse's time. trap is kept out
+* KLU factors the matrix in under half of Sparse's time. trap is kept out
 * because the supply currents ring under it (doc/notes/adc_sine_trap.md).
 
 .option reltol=1e-3 klu

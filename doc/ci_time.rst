@@ -2,65 +2,267 @@
 nevo-latch CI time
 ==================
 
-1 Measured runs
-===============
+1 Runs and how they are timed
+=============================
 
-CI runs every bench through ``signoff run signoff/nevo_latch.toml`` on one
-machine, one ngspice run a core. The machine of these measurements has
-8 cores (``nproc``). CPU times are the user time of one run, read with
-``time`` around ``signoff sim``. Some were taken while other simulations shared
-the machine, which can inflate user time.
+CI runs ``signoff run signoff/nevo_latch.toml`` on one machine with 8 cores,
+one ngspice run a core. Every bench below runs the schematic netlists with
+estimated wire loads. Nothing in this document comes from an extracted layout
+or from the model, which are not built yet.
 
-The table below gives the CPU time of one run of each bench at tt.
+Two kinds of figure are given. The CPU time of a bench is the user time that
+``/usr/bin/time -v`` reported around one ``signoff sim signoff/nevo_latch.toml
+BENCH --corner CORNER`` (ngspice 45, one thread). The profiles in section 2
+come from a copy of the run's deck run alone in ngspice 45 with ``rusage all``
+added, so that time points, Newton iterations and the time spent in load and
+factor can be read. Every run shared the machine with other simulations, and
+the same deck varied by up to a quarter in CPU time from run to run. Time
+points and iterations do not vary, so the choices below rest on them where the
+times are close.
 
-==============  ==============  ===========================================
-Bench           CPU, one run    Run
-==============  ==============  ===========================================
-adc_dc          20 min          ``signoff sim ... adc_dc --corner tt``
-adc_sine        67 min          ``signoff sim ... adc_sine --corner tt``
-comp_tdec       58 s            ``signoff sim ... comp_tdec``
-comp_kick       40 s            ``signoff sim ... comp_kick``
-comp_offset     31 s            ``signoff sim ... comp_offset`` (one sample)
-comp_noise      4 s             ``signoff sim ... comp_noise``
-preamp_op       2 s             ``signoff sim ... preamp_op``
-fe_linearity    about 6 min     ``signoff sim ... fe_linearity``
-dac_step        about 80 s      ``signoff sim ... dac_step``
-boot_stress     about 45 s      ``signoff sim ... boot_stress``
-bias_start      about 10 s      ``signoff sim ... bias_start``
-==============  ==============  ===========================================
+2 Profiles
+==========
 
-The adc_dc figure is the user time of one run at tt (20 min 8 s); its runs at
-the other three corners took 20 to 21 minutes each. The adc_sine figure is the
-user time of one run at tt (66 min 59 s).
+2.1 adc_dc
+----------
 
-The whole of ``.ci/run`` of commit aa269a0 on a clean clone with an empty HOME
-took 4429 s (74 minutes) of wall time and 214 CPU-minutes. A separate adc_sine
-run shared the machine for its first 48 minutes. adc_sine sets the floor of
-the wall time, because it is one run of over an hour and signoff starts it
-only after the comparator benches.
+The first 40 ns of adc_dc at tt (3675 equations) gave the figures below. The
+configuration runs every deck under gear with Sparse. The co-simulated logic
+holds XSPICE devices, and ngspice then lowers the truncation tolerance trtol
+from 7 to 1 for the whole circuit (doc/notes/adc_dc_trtol.md). The deck's
+``set xtrtol=7`` restores the default.
 
-On a machine with 2 cores the same 214 CPU-minutes would take at least 107
-minutes of wall time, close to CI's limit of 120 minutes. The CI time must come
-down before the model and the extracted comparator add their runs.
+======================  ========  ========  ==========  =======  =======  =======
+Settings                Accepted  Rejected  Iterations  Load, s  Factor,  Total,
+                        points    points                         s        s
+======================  ========  ========  ==========  =======  =======  =======
+gear, Sparse, trtol 1   1379      489       6291        28.0     2.56     34.0
+trap, Sparse, trtol 1   1067      354       4946        22.3     2.10     27.1
+gear, KLU, trtol 1      1383      490       7302        29.1     2.05     34.9
+trap, KLU, trtol 1      1092      358       6130        22.8     1.54     27.1
+gear, Sparse, trtol 7   754       209       3580        11.1     0.81     13.3
+trap, Sparse, trtol 7   594       142       2796        11.2     0.83     13.4
+======================  ========  ========  ==========  =======  =======  =======
 
-2 Against the plan
-==================
+Device load is over 80% of the time and the factor under 8%, so KLU gains
+nothing here. The truncation tolerance is the main lever. trap stopped with
+"timestep too small" at ss_cold (doc/notes/adc_dc_trap_ss_cold.md).
 
-The plan put the whole CI run near 25 minutes, with 7 CPU-minutes for an adc_dc
-run and 20 for adc_sine. The measured runs are longer for three reasons.
+2.2 fe_linearity
+----------------
 
-- Device evaluation dominates. ngspice spends about 80% of a run in loading the
-  PSP devices, about 13 us a device and iteration, so the 46 kit flip-flops of
-  the synthesised logic make adc_sine several times slower than adc_dc, whose
-  logic is co-simulated.
-- ngspice takes the print step of ``.tran`` as its largest step unless a
-  largest step is given. The first decks walked every quiet stretch in 20 ps
-  steps. Bounding the step at 250 ps cut the time points by a factor of two
-  to four (doc/notes/adc_run_time.md).
-- adc_sine needs the simulator's default reltol of 1e-3 to stay near one
-  CPU-hour. At the configuration's 1e-4 a run was projected at over two
-  CPU-hours.
+A whole fe_linearity run at tt (3213 equations, 323 ns) gave the figures
+below. The deck gave no largest step, so ngspice took the 10 ps print step as
+its largest (doc/notes/fe_linearity_step.md).
 
-The 60 comp_offset samples cost about 31 CPU-minutes against the 20 planned,
-and fe_linearity alone costs about 24 CPU-minutes over its four corners against
-the 8 planned for all four own benches.
+=========================  ========  ========  ==========  =======  =======  =======
+Settings                   Accepted  Rejected  Iterations  Load, s  Factor,  Total,
+                           points    points                         s        s
+=========================  ========  ========  ==========  =======  =======  =======
+gear, Sparse, 10 ps step   32575     60        71992       226.5    22.96    278.6
+gear, Sparse, 250 ps step  2355      391       9089        23.7     2.13     28.3
+trap, Sparse, 250 ps step  2055      266       7701        23.8     1.99     28.5
+trap, KLU, 250 ps step     2089      284       11211       33.3     2.69     39.8
+=========================  ========  ========  ==========  =======  =======  =======
+
+2.3 comp_offset
+---------------
+
+One comp_offset run is nine transients of 10.7 ns, one a bisection step. The
+table below sums the nine for sample 1 at ss_hot (seed 1). The user time of a
+whole run includes about 4 s of parsing and operating points.
+
+=========================  ========  ========  ==========  =======  =======  =======
+Settings                   Accepted  Rejected  Iterations  Load, s  Factor,  Total,
+                           points    points                         s        s
+=========================  ========  ========  ==========  =======  =======  =======
+gear, Sparse, 50 ps step   3072      581       11912       11.7     0.36     12.5
+trap, Sparse, 50 ps step   2595      381       9475        14.2     0.38     15.2
+gear, KLU, 50 ps step      3072      581       11912       15.3     0.50     16.5
+trap, KLU, 50 ps step      2595      381       9475        11.6     0.39     12.6
+gear, Sparse, 250 ps step  2038      612       10135       13.4     0.36     14.3
+trap, Sparse, 250 ps step  1511      388       7573        9.9      0.28     10.5
+=========================  ========  ========  ==========  =======  =======  =======
+
+The load times follow the machine's load more than the settings. trap saves a
+fifth of the iterations and gave the same offset for samples 1 to 3 at ss_hot.
+trap with a 250 ps step moved sample 1 by one bisection step (0.0625 mV).
+
+2.4 adc_sine
+------------
+
+adc_sine converts eight times, and the post script keeps the last seven. The
+first 40 ns at tt (10,977 equations, most of them in the 160 kit cells of the
+synthesised logic) gave the figures below.
+
+=============  ========  ========  ==========  =======  =======  =======
+Settings       Accepted  Rejected  Iterations  Load, s  Factor,  Total,
+               points    points                         s        s
+=============  ========  ========  ==========  =======  =======  =======
+gear, Sparse   412       68        2168        53.7     6.60     64.3
+gear, KLU      415       67        2477        62.7     2.80     68.6
+=============  ========  ========  ==========  =======  =======  =======
+
+KLU cuts the factor time by 58% but takes 14% more iterations, so on this
+piece it gains nothing. Whole runs of the seven-sample deck are longer and
+favour KLU, as the next table shows. The first two rows are the deck with its
+first phase (22 degrees), the last two the deck as it stands (15.6 degrees,
+doc/notes/adc_sine_phase.md).
+
+=======================  =============  ==============================================
+Settings                 User time, s   Run
+=======================  =============  ==============================================
+gear, Sparse             1488           phase 22, the deck alone in ngspice, 8905
+                                        accepted and 1734 rejected points, 49,143
+                                        iterations, 1216 s load, 194 s factor
+trap, KLU                1084           phase 22, ``signoff sim``, rings
+trap with xmu 0.4,       1176           the deck alone in ngspice, still rings,
+Sparse                                  fit_err_lsb 1.74
+gear, KLU                1279           ``signoff sim``, the chosen settings
+=======================  =============  ==============================================
+
+3 Chosen settings
+=================
+
+Each deck that gains from a setting carries it on its own ``.option`` or
+``.control`` line, and the configuration's ``[spice]`` options stay as they
+were (gear, reltol 1e-4). No deck sets KLU where a ``.noise`` analysis runs,
+so comp_noise is unchanged. Every setting was checked in the run's log:
+``Override trtol to 7 for xspice 'A' devices`` in adc_dc and ``Using KLU as
+Direct Linear Solver`` in adc_sine.
+
+The table below gives the settings and the figures that were compared under
+the old and the new settings at the same corner.
+
+==============  ==================================  ==========================================
+Bench           Setting                             Figure under old and new settings
+==============  ==================================  ==========================================
+adc_dc          ``set xtrtol=7``                    tt: codes 41, 176, 311, 445, 579, 713, 848,
+                                                    982 under both, inl_lsb 0.4192 and
+                                                    gain_err_pct 2.105 under both (898 s and 434 s).
+                                                    ss_cold: codes 42, 177, 311, 445, 579, 713,
+                                                    847, 981 under both, inl_lsb 0.4752 and
+                                                    gain_err_pct 1.888 under both (895 s and
+                                                    549 s)
+fe_linearity    largest step 250 ps                 tt: resid_lsb 0.0379 and 0.0367,
+                                                    parasitic_pct 2.1620 and 2.1617 (242 s and
+                                                    29 s)
+adc_sine        ``.option klu``                     tt: fit_err_lsb 0.3408, power_mw 0.3211,
+                                                    logic_power_mw 0.1858 under KLU. The run
+                                                    under Sparse is not finished yet.
+==============  ==================================  ==========================================
+
+trap was tried on every costly deck and is used by none. It stopped adc_dc at
+ss_cold, it made the supply currents of adc_sine ring (a point-to-point zigzag
+at over half the time points, doc/notes/adc_sine_trap.md), and it saved no
+time in fe_linearity. In comp_offset it saves at most a fifth of a 20 s run,
+which does not pay for the risk, so that deck is unchanged.
+
+4 CPU time of the benches
+=========================
+
+The table below gives the user time of one run of each bench at tt after
+these changes, each from one ``signoff sim`` of the deck as it is committed.
+comp_offset ran with ``--samples 0``, which is one run without mismatch. Its
+mismatch runs took 21 s a sample at ss_hot and 18 s at ss_cold (three samples
+each, ``--samples 3``).
+
+==============  ============  ============
+Bench           Before, s     After, s
+==============  ============  ============
+adc_sine        4019          1279
+adc_dc          898           434
+fe_linearity    242           29
+comp_tdec       41            41
+comp_kick       30            30
+comp_offset     18            18
+dac_step        49            49
+boot_stress     35            35
+bias_start      6             6
+comp_noise      3             3
+preamp_op       2             2
+==============  ============  ============
+
+The adc_sine figure before is the user time of the first cut's run of 16 kept
+samples (66 min 59 s). The other figures before are the same decks under the
+old settings in this work. adc_dc at the other corners took 549 s at ss_cold
+(the deck alone in ngspice), 459 s at ss_hot and 409 s at ff_hot.
+
+5 Order of the runs
+===================
+
+A bench's ``minutes`` key is only its time-out, as ``signoff help spec``
+says ("A run may take 30 minutes (minutes = N)"). signoff's documentation does
+not describe the order of the runs. The installed signoff collects the runs
+that the ``[[spec]]`` rows need, row by row, with the rows of the locked
+limits file first, and hands them in that order to a pool of as many workers
+as there are cores. Neither ``minutes`` nor the order of the ``[[bench]]``
+entries changes this.
+
+adc_sine serves the seventh row (conversion_sine), so it is queued behind 76
+runs: comp_tdec, comp_kick and comp_noise at four corners, the 60 mismatch
+samples of comp_offset and adc_dc at four corners. The project can't move it
+to the front, because the row order is set by the locked file. The 72
+comparator runs take about 24 CPU-minutes, about 3 minutes on 8 cores, and
+adc_dc's four runs start within that time, so adc_sine starts about 3 to 4
+minutes after the sign-off's simulations begin. The order can be seen in a
+run's files. Every run folder holds ``run.log.cmd``, written as the run
+starts, so the command below lists the runs in the order in which they
+started.
+
+::
+
+    ls -l --time-style=+%T build/signoff/nevo_latch/spec/*/*/run.log.cmd | sort -k6
+
+6 Estimate of the whole CI
+==========================
+
+The table below adds up the runs of one ``signoff run`` of the configuration
+as it stands, from the CPU times of section 4. The adc_dc line uses the four
+measured corners. Other benches are taken at their tt time at every corner.
+
+==================================  =====  ============
+Part                                Runs   CPU, min
+==================================  =====  ============
+adc_sine                            1      21.3
+adc_dc                              4      30.9
+comp_offset                         60     19.5
+comp_tdec, comp_kick, comp_noise    12     4.9
+fe_linearity, dac_step,             16     7.7
+boot_stress, preamp_op
+bias_start, with its fault          8      0.8
+logic benches and their fault       3      0.1
+Total                                      85.2
+==================================  =====  ============
+
+That is 85 CPU-minutes against 214 before. Packed on 8 cores it would
+take about 11 minutes, but the wall time is set by adc_sine, which
+starts 3 to 4 minutes in and runs for about 21 minutes, so the sign-off takes
+about 25 minutes, and ``.ci/run`` that plus the package installation and the
+build, which were not timed here.
+
+Still to come are the model (planned at about 70 CPU-minutes in 24 runs),
+the extracted comparator (its own configuration with DRC, LVS, extraction and
+comp_tdec at four corners, a few CPU-minutes, and a little more wiring in
+every comparator and converter run) and the faults of the model and the
+layout (about 15 CPU-minutes if the model's fault is aimed at
+model_agreement, which has no samples). That brings the total near
+175 CPU-minutes, or about 22 minutes on 8 cores. The model's
+rows come after adc_sine's, so its runs fill the other seven cores while
+adc_sine runs. The estimate for the whole ``.ci/run`` is then about 30
+minutes, set by adc_sine's start, its own 21 to 23 minutes and the build,
+which is within the limit of 40 minutes and near the aim of 30. No single run
+is over 30 CPU-minutes.
+
+7 Wall time of the final run
+============================
+
+The wall time of the final ``.ci/run`` has not been measured yet. It is to be
+entered here, with the commit it ran on.
+
+==============================  ==================
+Quantity                        Value
+==============================  ==================
+Wall time of ``.ci/run``        not measured yet
+CPU time of ``.ci/run``         not measured yet
+==============================  ==================

@@ -10,6 +10,8 @@ The recorded supply and reference currents (i(vdd), i(vddl), i(vrefp), i(vrefn))
 
 The trapezoidal rule does not damp a step on a capacitive node, so the current through it alternates about its true value from one time point to the next. The converter switches the DAC bottom plates and the kit-cell logic every half period, so the ringing never dies out. The average over whole conversions hides most of it (the power differs by 0.7%), but the waveforms are wrong.
 
+trap with its damping raised (`xmu=0.4`, Sparse) on the deck as it stands (phase 15.6 degrees, run alone in ngspice) took 1176 s and still zigzagged at 22 to 52% of its points. Its codes differed by up to three LSB from those under gear with KLU, and fit_err_lsb was 1.74 against 0.34.
+
 ## 3 Fix
 
 adc_sine keeps gear and takes KLU alone (`.option reltol=1e-3 klu`). The run's own figures are in doc/ci_time.rst.
