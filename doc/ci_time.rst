@@ -15,10 +15,10 @@ Two kinds of figure are given. The CPU time of a bench is the user time that
 BENCH --corner CORNER`` (ngspice 45, one thread). The profiles in section 2
 come from a copy of the run's deck run alone in ngspice 45 with ``rusage all``
 added, so that time points, Newton iterations and the time spent in load and
-factor can be read. Every run shared the machine with other simulations, and
-the same deck varied by up to a quarter in CPU time from run to run. Time
-points and iterations do not vary, so the choices below rest on them where the
-times are close.
+factor can be read. Every run shared the machine with other simulations, so
+CPU times vary from run to run (adc_dc under the old settings took 898 s here
+against 1208 s in the first cut's measurement). Time points and iterations do
+not vary, so the choices below rest on them where the times are close.
 
 2 Profiles
 ==========
@@ -105,8 +105,8 @@ gear, KLU      415       67        2477        62.7     2.80     68.6
 
 KLU cuts the factor time by 58% but takes 14% more iterations, so on this
 piece it gains nothing. Whole runs of the seven-sample deck are longer and
-favour KLU, as the next table shows. The first two rows are the deck with its
-first phase (22 degrees), the last two the deck as it stands (15.6 degrees,
+favour KLU, as the next table shows. Rows marked phase 22 are the deck with
+its first phase, and the others the deck as it stands (15.6 degrees,
 doc/notes/adc_sine_phase.md).
 
 =======================  =============  ==============================================
@@ -116,8 +116,8 @@ gear, Sparse             1488           phase 22, the deck alone in ngspice, 890
                                         accepted and 1734 rejected points, 49,143
                                         iterations, 1216 s load, 194 s factor
 trap, KLU                1084           phase 22, ``signoff sim``, rings
-trap with xmu 0.4,       1176           the deck alone in ngspice, still rings,
-Sparse                                  fit_err_lsb 1.74
+trap (xmu 0.4), Sparse   1176           the deck alone in ngspice, still rings,
+                                        fit_err_lsb 1.74
 gear, KLU                1279           ``signoff sim``, the chosen settings
 =======================  =============  ==============================================
 
@@ -193,10 +193,10 @@ old settings in this work. adc_dc at the other corners took 549 s at ss_cold
 
 A bench's ``minutes`` key is only its time-out, as ``signoff help spec``
 says ("A run may take 30 minutes (minutes = N)"). signoff's documentation does
-not describe the order of the runs. The installed signoff collects the runs
-that the ``[[spec]]`` rows need, row by row, with the rows of the locked
-limits file first, and hands them in that order to a pool of as many workers
-as there are cores. Neither ``minutes`` nor the order of the ``[[bench]]``
+not describe the order of the runs. Reading the installed signoff shows that
+it collects the runs that the ``[[spec]]`` rows need, row by row, with the
+rows of the locked limits file first, and hands them in that order to a pool
+of as many workers as there are cores. Neither ``minutes`` nor the order of the ``[[bench]]``
 entries changes this.
 
 adc_sine serves the seventh row (conversion_sine), so it is queued behind 76
@@ -221,19 +221,18 @@ The table below adds up the runs of one ``signoff run`` of the configuration
 as it stands, from the CPU times of section 4. The adc_dc line uses the four
 measured corners. Other benches are taken at their tt time at every corner.
 
-==================================  =====  ============
-Part                                Runs   CPU, min
-==================================  =====  ============
-adc_sine                            1      21.3
-adc_dc                              4      30.9
-comp_offset                         60     19.5
-comp_tdec, comp_kick, comp_noise    12     4.9
-fe_linearity, dac_step,             16     7.7
-boot_stress, preamp_op
-bias_start, with its fault          8      0.8
-logic benches and their fault       3      0.1
-Total                                      85.2
-==================================  =====  ============
+================================================  =====  ========
+Part                                              Runs   CPU, min
+================================================  =====  ========
+adc_sine                                          1      21.3
+adc_dc                                            4      30.9
+comp_offset                                       60     19.5
+comp_tdec, comp_kick, comp_noise                  12     4.9
+fe_linearity, dac_step, boot_stress, preamp_op    16     7.7
+bias_start, with its fault                        8      0.8
+logic benches and their fault                     3      0.1
+Total                                                    85.2
+================================================  =====  ========
 
 That is 85 CPU-minutes against 214 before. Packed on 8 cores it would
 take about 11 minutes, but the wall time is set by adc_sine, which

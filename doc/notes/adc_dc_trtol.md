@@ -10,4 +10,4 @@ ngspice lowers the truncation-error tolerance trtol from its default of 7 to 1 f
 
 ## 3 Fix
 
-The deck sets `set xtrtol=7` in its control section, which keeps trtol at 7 (the log then says `Override trtol to 7 for xspice 'A' devices`), and keeps the configuration's gear. Whole runs at tt and at ss_cold converted every held input to the same code as under the old settings, in about 40% less user time (doc/ci_time.rst). trap was tried as well and stopped at ss_cold (doc/notes/adc_dc_trap_ss_cold.md).
+The deck sets `set xtrtol=7` in its control section, which keeps trtol at 7 (the log then says `Override trtol to 7 for xspice 'A' devices`), and keeps the configuration's gear. Whole runs at tt and at ss_cold converted every held input to the same code as under the old settings, in 52% (tt) and 39% (ss_cold) less user time (doc/ci_time.rst). trap was tried as well and stopped at ss_cold (doc/notes/adc_dc_trap_ss_cold.md).
