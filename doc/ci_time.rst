@@ -146,7 +146,9 @@ adc_dc          ``set xtrtol=7``                    tt: codes 41, 176, 311, 445,
                                                     549 s)
 fe_linearity    largest step 250 ps                 tt: resid_lsb 0.0379 and 0.0367,
                                                     parasitic_pct 2.1620 and 2.1617 (242 s and
-                                                    29 s)
+                                                    29 s). ss_cold: resid_lsb 0.0244 and
+                                                    0.0248, parasitic_pct 1.9704 and 1.9708
+                                                    (215 s alone in ngspice and 24 s)
 adc_sine        ``.option klu``                     tt: fit_err_lsb 0.3408, power_mw 0.3211,
                                                     logic_power_mw 0.1858 under KLU. The run
                                                     under Sparse is not finished yet.
