@@ -10,4 +10,4 @@ One fe_linearity run at tt took 242 s of user time under `signoff sim` (schemati
 
 ## 3 Fix
 
-The deck now gives `.tran 10p TSTOP 0 250p`. The same run took 2746 time points and 30 s of CPU. No residue moved by more than 0.01 mV: resid_lsb went from 0.0379 to 0.0367 and parasitic_pct from 2.1620 to 2.1617. trap took fewer time points (2321) but the same CPU time, and KLU took 40 s, so the deck keeps the configuration's gear and Sparse.
+The deck now gives `.tran 10p TSTOP 0 250p`. The same run took 2746 time points and 30 s of CPU. No residue moved by more than 0.01 mV: resid_lsb went from 0.0379 to 0.0367 and parasitic_pct from 2.1620 to 2.1617. At ss_cold (old deck alone in ngspice, new deck under `signoff sim`) the largest change of a residue was 3 uV, resid_lsb went from 0.0244 to 0.0248 and the user time from 215 s to 24 s. trap took fewer time points (2321) but the same CPU time, and KLU took 40 s, so the deck keeps the configuration's gear and Sparse.
