@@ -78,10 +78,10 @@ XSAR clk rst_n en comp_p comp_n sample sample_b clkc
 * The step is bounded at 250 ps rather than at the print step, which ngspice
 * would otherwise take as the largest step. reltol is the simulator's default
 * here because the kit-cell logic makes a run at 1e-4 take over two CPU-hours.
-* KLU factors the matrix in under half of Sparse's time. trap is kept out
-* because the supply currents ring under it (doc/notes/adc_sine_trap.md).
+* trap is kept out because the supply currents ring under it, and KLU saved
+* no time over a whole run (doc/notes/adc_sine_trap.md, doc/ci_time.rst).
 
-.option reltol=1e-3 klu
+.option reltol=1e-3
 
 .tran 100p {2*period+8*step+period} 0 250p
 
