@@ -14,4 +14,4 @@ trap with its damping raised (`xmu=0.4`, Sparse) on the deck as it stands (phase
 
 ## 3 Fix
 
-adc_sine keeps gear and takes KLU alone (`.option reltol=1e-3 klu`). The run's own figures are in doc/ci_time.rst.
+adc_sine keeps the configuration's gear and its own reltol of 1e-3. KLU was tried with gear as well and gave the same codes in the same time as Sparse over a whole run, so the deck sets no solver. The runs are listed in doc/ci_time.rst.
