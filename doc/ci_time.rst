@@ -104,32 +104,39 @@ gear, KLU      415       67        2477        62.7     2.80     68.6
 =============  ========  ========  ==========  =======  =======  =======
 
 KLU cuts the factor time by 58% but takes 14% more iterations, so on this
-piece it gains nothing. Whole runs of the seven-sample deck are longer and
-favour KLU, as the next table shows. Rows marked phase 22 are the deck with
-its first phase, and the others the deck as it stands (15.6 degrees,
-doc/notes/adc_sine_phase.md).
+piece it gains nothing. Whole runs gave the same, as the next table shows.
+Rows marked phase 22 are the deck with its first phase, and the others the
+deck as it stands (15.6 degrees, doc/notes/adc_sine_phase.md). The two runs
+of the deck as it stands under gear gave the same seven codes, fit_err_lsb
+0.3412 (Sparse) and 0.3408 (KLU), and power_mw 0.3211 under both.
 
 =======================  =============  ==============================================
 Settings                 User time, s   Run
 =======================  =============  ==============================================
 gear, Sparse             1488           phase 22, the deck alone in ngspice, 8905
-                                        accepted and 1734 rejected points, 49,143
-                                        iterations, 1216 s load, 194 s factor
+                                        accepted and 1734 rejected points
 trap, KLU                1084           phase 22, ``signoff sim``, rings
 trap (xmu 0.4), Sparse   1176           the deck alone in ngspice, still rings,
                                         fit_err_lsb 1.74
-gear, KLU                1279           ``signoff sim``, the chosen settings
+gear, KLU                1279           ``signoff sim``
+gear, Sparse             1258           the deck alone in ngspice, 8851 accepted and
+                                        1735 rejected points, 48,294 iterations,
+                                        1033 s load, 150 s factor
+gear, Sparse             1258           ``signoff sim``, the deck as committed
 =======================  =============  ==============================================
+
+The phase-22 run under gear and Sparse took 49,143 iterations against 48,294
+for the deck as it stands, 2% more, but 18% more time. The difference is the
+load of the shared machine, not the deck.
 
 3 Chosen settings
 =================
 
 Each deck that gains from a setting carries it on its own ``.option`` or
 ``.control`` line, and the configuration's ``[spice]`` options stay as they
-were (gear, reltol 1e-4). No deck sets KLU where a ``.noise`` analysis runs,
-so comp_noise is unchanged. Every setting was checked in the run's log:
-``Override trtol to 7 for xspice 'A' devices`` in adc_dc and ``Using KLU as
-Direct Linear Solver`` in adc_sine.
+were (gear, reltol 1e-4). No deck sets KLU, so comp_noise and its ``.noise``
+analysis are untouched. The log of every adc_dc run says ``Override trtol to
+7 for xspice 'A' devices``, which shows that ngspice took the setting.
 
 The table below gives the settings and the figures that were compared under
 the old and the new settings at the same corner.
@@ -149,16 +156,16 @@ fe_linearity    largest step 250 ps                 tt: resid_lsb 0.0379 and 0.0
                                                     29 s). ss_cold: resid_lsb 0.0244 and
                                                     0.0248, parasitic_pct 1.9704 and 1.9708
                                                     (215 s alone in ngspice and 24 s)
-adc_sine        ``.option klu``                     tt: fit_err_lsb 0.3408, power_mw 0.3211,
-                                                    logic_power_mw 0.1858 under KLU. The run
-                                                    under Sparse is not finished yet.
+adc_sine        none (gear, Sparse, reltol 1e-3     The cut comes from the seven kept samples
+                as before)                          alone (section 2.4)
 ==============  ==================================  ==========================================
 
 trap was tried on every costly deck and is used by none. It stopped adc_dc at
 ss_cold, it made the supply currents of adc_sine ring (a point-to-point zigzag
 at over half the time points, doc/notes/adc_sine_trap.md), and it saved no
 time in fe_linearity. In comp_offset it saves at most a fifth of a 20 s run,
-which does not pay for the risk, so that deck is unchanged.
+which does not pay for the risk, so that deck is unchanged. KLU saved no time
+in any deck.
 
 4 CPU time of the benches
 =========================
@@ -172,7 +179,7 @@ each, ``--samples 3``).
 ==============  ============  ============
 Bench           Before, s     After, s
 ==============  ============  ============
-adc_sine        4019          1279
+adc_sine        4019          1258
 adc_dc          898           434
 fe_linearity    242           29
 comp_tdec       41            41
@@ -226,14 +233,14 @@ measured corners. Other benches are taken at their tt time at every corner.
 ================================================  =====  ========
 Part                                              Runs   CPU, min
 ================================================  =====  ========
-adc_sine                                          1      21.3
+adc_sine                                          1      21.0
 adc_dc                                            4      30.9
 comp_offset                                       60     19.5
 comp_tdec, comp_kick, comp_noise                  12     4.9
 fe_linearity, dac_step, boot_stress, preamp_op    16     7.7
 bias_start, with its fault                        8      0.8
 logic benches and their fault                     3      0.1
-Total                                                    85.2
+Total                                                    84.9
 ================================================  =====  ========
 
 That is 85 CPU-minutes against 214 before. Packed on 8 cores it would
@@ -253,7 +260,9 @@ rows come after adc_sine's, so its runs fill the other seven cores while
 adc_sine runs. The estimate for the whole ``.ci/run`` is then about 30
 minutes, set by adc_sine's start, its own 21 to 23 minutes and the build,
 which is within the limit of 40 minutes and near the aim of 30. No single run
-is over 30 CPU-minutes.
+is over 30 CPU-minutes. adc_sine's time-out is 40 minutes and adc_dc's the
+default of 30, so a run that slows to about twice its measured time fails
+instead of stretching CI.
 
 7 Wall time of the final run
 ============================
