@@ -193,8 +193,9 @@ preamp_op       2             2
 ==============  ============  ============
 
 The adc_sine figure before is the user time of the first cut's run of 16 kept
-samples (66 min 59 s). The other figures before are the same decks under the
-old settings in this work. adc_dc at the other corners took 549 s at ss_cold
+samples (66 min 59 s). The adc_dc and fe_linearity figures before are the same
+decks under the old settings, and the decks that did not change show one
+figure in both columns. adc_dc at the other corners took 549 s at ss_cold
 (the deck alone in ngspice), 459 s at ss_hot and 409 s at ff_hot.
 
 5 Order of the runs
