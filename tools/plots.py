@@ -23,9 +23,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from model import adc_record, measure  # noqa: E402
+from model import adc_record, measure, post_adc_sine  # noqa: E402
 
-SINE_HZ = 4.375e6
+FCLK_TT = 130e6
 VDD_TT = 1.2
 
 
@@ -47,21 +47,23 @@ def _note(axis, text):
 def plot_sine(folder, out, label):
     record = adc_record.read_record(os.path.join(folder, "adc_sine.dat"),
                                     adc_record.CONVERSION_COLUMNS)
-    results = adc_record.conversions(record, VDD_TT)[1:17]
+    kept = post_adc_sine.SAMPLES
+    results = adc_record.conversions(record, VDD_TT)[1:1 + kept]
+    sine_hz = FCLK_TT / post_adc_sine.CLOCKS_PER_CONVERSION * post_adc_sine.CYCLES / kept
     times = np.array([instant for instant, _, _ in results])
     codes = np.array([code for _, _, code in results])
-    amplitude, phase, offset, residuals = measure.sine_fit(times, codes, SINE_HZ)
+    amplitude, phase, offset, residuals = measure.sine_fit(times, codes, sine_hz)
     dense = np.linspace(times[0], times[-1], 400)
     fig, axis = _figure()
-    axis.plot(dense * 1e9, offset + amplitude * np.sin(2 * np.pi * SINE_HZ * dense + phase),
+    axis.plot(dense * 1e9, offset + amplitude * np.sin(2 * np.pi * sine_hz * dense + phase),
               color="0.6", label="fitted sine")
     axis.plot(times * 1e9, codes, "o", color="C0", label="codes")
     axis.set_xlabel("sampling instant (ns)")
     axis.set_ylabel("code")
-    axis.set_title(f"4.375 MHz, -1 dBFS at 10 MS/s: largest fit error "
+    axis.set_title(f"{sine_hz / 1e6:.2f} MHz, -1 dBFS at 10 MS/s: largest fit error "
                    f"{np.max(np.abs(residuals)):.2f} LSB", fontsize=9)
     axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.0, 1.0))
-    _note(axis, f"schematic, adc_sine at tt, {label}")
+    _note(axis, f"adc_sine at tt, comparator core extracted, {label}")
     fig.tight_layout()
     fig.savefig(out / "adc_sine_tt.png")
     plt.close(fig)
@@ -86,7 +88,7 @@ def plot_dc(folder, out, label):
     axis.set_ylabel("deviation from endpoint line (LSB)")
     axis.set_title(f"Held inputs: largest deviation {inl:.2f} LSB, gain error {gain:.2f}%",
                    fontsize=9)
-    _note(axis, f"schematic, adc_dc at tt, {label}")
+    _note(axis, f"adc_dc at tt, comparator core extracted, {label}")
     fig.tight_layout()
     fig.savefig(out / "adc_dc_tt.png")
     plt.close(fig)
