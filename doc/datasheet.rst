@@ -18,11 +18,12 @@ nodes are cut off once the latch fires, and a PMOS pull-up holds the latch's
 common source high during reset. A constant-gm bias feeds the preamplifier,
 and synchronous SAR logic runs each conversion from the 130 MHz clock.
 
-Every figure in this datasheet comes from transistor-level simulation of the
-schematic netlists, with estimated wire loads, and names the run that made it.
-The comparator core has since been drawn (doc/notes/comp_core_layout.md), and
-the benches that hold it now simulate its extraction, but no figure below comes
-from that layout yet. The model that carries the SNDR rows is not built.
+Every figure in this datasheet comes from transistor-level simulation and
+names the run that made it. The comparator core (preamplifier, dynamic
+amplifier and latch) is drawn, and every bench that holds it simulates its
+extracted layout (capacitance only). The bootstrap switch, the arrays and the
+bias are simulated as schematics with junction areas and estimated wire
+loads. The model that carries the SNDR rows is not built yet.
 
 2 Operating conditions
 ======================
@@ -111,42 +112,85 @@ released, and discard the first conversion.
 5 Performance
 =============
 
-The table below gives each figure at every corner simulated, from the
-``.ci/run`` of commit aa269a0 on a clean clone. All are schematic simulations
-(transistor level, estimated wire loads). conversion_sine and power run at tt
+The table below gives each figure at every corner simulated. Each comes from
+``signoff sim signoff/nevo_latch.toml BENCH`` at the four corners, the
+comparator rows (comp_tdec, comp_kick and the 30 fixed-seed samples of
+comp_offset) on commit 039ed2b (doc/comp_core_extracted.rst) and the others on
+commit 61a8408, which holds the same core. The last column says which netlist
+carries the comparator core ("none" for a bench without it). conversion_sine and power run at tt
 alone, and offset_sigma at the two slow corners.
 
-=======================================  ============  ========  ========  ========  ========
-Figure (bench)                           Limit         tt        ss_cold   ss_hot    ff_hot
-=======================================  ============  ========  ========  ========  ========
-Decision time at 1 mV, ns (comp_tdec)    <= 1.8        0.497     1.014     0.848     0.363
-Kickback, mV (comp_kick)                 <= 0.4        0.0074    0.0084    0.0052    0.0137
-Noise, mV rms, .noise estimate           <= 0.5        0.194     0.164     0.246     0.239
-Offset sigma of 30 samples, mV           <= 4          .         2.23      2.91      .
-INL from endpoint line, LSB (adc_dc)     <= 2          0.419     0.475     0.475     0.392
-Gain error, % (adc_dc)                   -5 to 5       2.11      1.89      1.89      2.32
-Sine fit error, LSB (adc_sine)           <= 3          0.586     .         .         .
-Power, mW (adc_sine)                     <= 0.5        0.322     .         .         .
-Bias start-up time, us (bias_start)      <= 2          0.140     0.330     0.129     0.055
-Bias reference, uA (bias_start)          >= 5          10.16     7.14      9.46      14.28
-Front-end residue, LSB (fe_linearity)    <= 0.25       0.038     0.024     0.024     0.059
-Top-plate parasitics, % of array         <= 3          2.16      1.97      1.97      2.39
-Step residue at 2.6 ns, LSB (dac_step)   <= 0.25       0.023     0.030     0.015     0.038
-Bootstrap device voltage, V              <= 1.65       1.530     1.586     1.514     1.523
-Preamplifier gain (preamp_op)            4 to 6        5.06      5.28      4.12      4.72
-Preamplifier tail, uA                    <= 100        58.5      38.5      54.1      85.3
-Preamplifier output common mode, V       >= 0.73       0.882     0.853     0.752     0.897
-Preamplifier time constant, ns           <= 0.3        0.224     0.260     0.241     0.194
-=======================================  ============  ========  ========  ========  ========
+=======================================  ==========  ========  ========  ========  ========  ==========
+Figure (bench)                           Limit       tt        ss_cold   ss_hot    ff_hot    Core
+=======================================  ==========  ========  ========  ========  ========  ==========
+Decision time at 1 mV, ns (comp_tdec)    <= 1.8      0.616     1.248     1.059     0.446     extracted
+Kickback, mV (comp_kick)                 <= 0.4      0.0098    0.0071    0.0077    0.0173    extracted
+Noise, mV rms, .noise estimate           <= 0.5      0.194     0.160     0.246     0.239     schematic
+Offset sigma of 30 samples, mV           <= 4        .         1.86      2.42      .         extracted
+INL from endpoint line, LSB (adc_dc)     <= 2        0.392     0.419     0.419     0.384     extracted
+Gain error, % (adc_dc)                   -5 to 5     2.32      2.11      2.11      2.54      extracted
+Sine fit error, LSB (adc_sine)           <= 3        0.299     .         .         .         extracted
+Power, mW (adc_sine)                     <= 0.5      0.325     .         .         .         extracted
+Bias start-up time, us (bias_start)      <= 2        0.140     0.330     0.129     0.055     none
+Bias reference, uA (bias_start)          >= 5        10.16     7.14      9.46      14.28     none
+Front-end residue, LSB (fe_linearity)    <= 0.25     0.044     0.026     0.026     0.066     extracted
+Top-plate parasitics, % of array         <= 3        2.43      2.22      2.22      2.69      extracted
+Step residue at CLKC, LSB (dac_step)     <= 0.25     0.013     0.016     0.024     0.034     extracted
+Bootstrap device voltage, V              <= 1.65     1.530     1.586     1.514     1.523     none
+Preamplifier gain (preamp_op)            4 to 6      5.06      5.28      4.12      4.72      schematic
+Preamplifier tail, uA                    <= 100      58.5      38.5      54.1      85.3      schematic
+Preamplifier output common mode, V       >= 0.73     0.882     0.853     0.752     0.897     schematic
+Preamplifier time constant, ns           <= 0.3      0.224     0.260     0.241     0.194     schematic
+=======================================  ==========  ========  ========  ========  ========  ==========
 
-Of the power at tt, the SAR logic draws 0.186 mW, above its 0.1 mW share of
-the budget, because its 18 DAC-bit flip-flops are clocked every cycle. The
-gain error of about 2% comes from the top-plate capacitance present at the
-sampling instant (2.0 to 2.4% of the array), which shrinks the DAC's reach.
-The SNDR rows and the model's agreement with the transistors are not measured,
-because the model is not built yet.
+comp_noise and preamp_op instantiate the preamplifier and the dynamic
+amplifier directly, so they simulate the schematic of those cells, as the
+noise row allows. Of the power at tt, the SAR logic draws 0.186 mW, above its
+0.1 mW share of the budget, because its 18 DAC-bit flip-flops are clocked every
+cycle. The gain error of about 2% comes from the top-plate capacitance present
+at the sampling instant (2.2 to 2.7% of the array), which shrinks the DAC's
+reach. The SNDR rows and the model's agreement with the transistors are not
+measured, because the model is not built yet.
 
-6 Curves
+The extracted core decides 27 to 33% more slowly than its schematic, and at
+ss_cold it takes 1.248 ns against the 1.0 ns target of the bit-cycle budget,
+within the 1.8 ns limit. doc/comp_core_extracted.rst compares the two netlists
+row by row.
+
+dac_step drives bits 8 and 7 from CLK through the logic's kit cells. The table
+below gives the delay from CLK falling to the bit line crossing VDD/2, without
+a DAC-bit clock gate, from the same runs.
+
+==========================  ========  ========  ========  ========
+Delay, ns (dac_step)        tt        ss_cold   ss_hot    ff_hot
+==========================  ========  ========  ========  ========
+CLK fall to bit-8 line      0.399     0.617     0.610     0.284
+CLK fall to bit-7 line      0.356     0.555     0.546     0.253
+==========================  ========  ========  ========  ========
+
+Each block's shortest bench was also run once at the crossings of supply,
+temperature and passive corners that the ranges allow. doc/crossings.rst gives
+the figures. The preamplifier misses its output common mode (0.687 V) at ff,
+1.08 V and 105 C and its gain (6.17) at ff, 1.32 V and -40 C, and both stand
+as open items.
+
+6 Layout
+========
+
+The comparator core is drawn by layout/comp_core.py (gdstk) from the kit's
+layer rules. It measures 35.0 um by 71.7 um, 2504.5 um2 by the LVS figure,
+passes the kit's KLayout DRC and matches its schematic in LVS (66 devices,
+34 nets), in ``signoff run signoff/comp_core.toml``. The preamplifier pair is
+one diffusion of dummy A A B B B B A A dummy, the rppd loads stand side by side
+between dummy strips, the dynamic amplifier's pair is a cross quad with its
+cascodes above it, and the latch and SR latch are mirrored about the vertical
+axis. doc/notes/comp_core_layout.md describes the placement.
+
+.. figure:: img/comp_core_layout.png
+
+   The comparator core as drawn by layout/comp_core.py.
+
+7 Curves
 ========
 
 The figures below are drawn by tools/plots.py from the records of the runs
@@ -154,20 +198,21 @@ that they name.
 
 .. figure:: img/adc_dc_tt.png
 
-   Deviation of each held-input code from the endpoint line (schematic,
-   adc_dc at tt).
+   Deviation of each held-input code from the endpoint line (adc_dc at tt,
+   comparator core extracted, ``signoff sim`` on commit 61a8408).
 
 .. figure:: img/adc_sine_tt.png
 
-   Codes of the near-Nyquist sine and their fitted sine (schematic, adc_sine
-   at tt).
+   Codes of the seven kept samples of the 4.29 MHz sine and their fitted sine
+   (adc_sine at tt, comparator core extracted, ``signoff sim`` on commit
+   61a8408).
 
 .. figure:: img/gmid_nmos_tt.png
 
    gm/ID of sg13_lv_nmos against current density at three lengths, from
    tools/gmid.py.
 
-7 Open items
+8 Open items
 ============
 
 The items below are not built or not met yet. Each stands in signoff/pending
@@ -184,4 +229,9 @@ faults                  the circuit fault that moves a model figure is not
                         written
 bootstrap tracking      the -70 dBc tracking budget at 5 MHz has no bench
 logic power             0.186 mW against a 0.1 mW share, as above
+preamplifier crossings  output common mode 0.687 V at ff, 1.08 V, 105 C (at least
+                        0.73 V) and gain 6.17 at ff, 1.32 V, -40 C (at most 6),
+                        schematic, outside CI
+run order               signoff starts its runs in the order of the locked rows,
+                        so adc_sine, the longest run, does not start first
 ======================  ==========================================================

@@ -17,3 +17,5 @@ adc_sine converts 16 samples, about 210 periods. At 36 to 50 s a period the synt
 ## 4 Outcome
 
 adc_sine keeps its 16 conversions. With the step bounded at 250 ps and reltol at the simulator's default of 1e-3 in its deck (doc/notes/adc_run_time.md), one whole adc_sine run at tt took 67 CPU-minutes, and its time-out is 100 minutes. The ss_cold behaviour of the kit-cell logic was not examined further, because adc_sine runs at tt alone.
+
+Later, adc_sine was cut to eight conversions, of which seven are kept (3 cycles in 7 samples, 4.29 MHz). One run at tt then took 1258 s of user time (doc/ci_time.rst), and its time-out is 40 minutes.
