@@ -275,12 +275,48 @@ instead of stretching CI.
 7 Wall time of the final run
 ============================
 
-The wall time of the final ``.ci/run`` has not been measured yet. It is to be
-entered here, with the commit it ran on.
+``.ci/run`` of commit 3b2439a ran on a clean clone with an empty HOME, on a
+machine with 8 cores (``nproc``), and printed ``ci wall time: 1775 s on 8
+cores``, 29.6 minutes. Its sign-off ended SIGNOFF PASS for
+signoff/comp_core.toml and SIGNOFF OPEN for signoff/nevo_latch.toml, whose
+open items are those of signoff/pending. Every bench that holds comp_core
+simulated its extraction in this run.
 
-==============================  ==================
+The run's own times were read from its run folders: each run's start is the
+time of its ``run.log.cmd`` and its end the time of the last file that it
+wrote. Every run is one ngspice thread and at most eight ran at once, so these
+times stand in for CPU time. The table below adds them up by bench.
+
+==============  =====  =============
+Bench           Runs   Time, min
+==============  =====  =============
+adc_dc          4      34.2
+comp_offset     60     25.7
+adc_sine        1      24.4
+dac_step        4      10.8
+comp_tdec       4      2.7
+boot_stress     4      2.6
+fe_linearity    4      2.2
+comp_kick       4      2.2
+bias_start      4      0.4
+comp_noise      4      0.1
+preamp_op       4      0.0
+Total           97     105.5
+==============  =====  =============
+
+The longest single run was adc_sine at tt, 24.4 minutes. It started 3 minutes
+55 s after the first simulation of signoff/nevo_latch.toml, behind the
+comparator runs, the comp_offset samples and adc_dc, as section 5 expects, and
+its end set the end of the sign-off. signoff/comp_core.toml ran before it and
+took about one minute, and the faults of both configurations took 9 s.
+
+==============================  ==========================================
 Quantity                        Value
-==============================  ==================
-Wall time of ``.ci/run``        not measured yet
-CPU time of ``.ci/run``         not measured yet
-==============================  ==================
+==============================  ==========================================
+Wall time of ``.ci/run``        1775 s (29.6 min) on 8 cores, commit 3b2439a
+Longest single run              adc_sine at tt, 24.4 min
+Simulation time of the runs     105.5 min, added up as above
+==============================  ==========================================
+
+dac_step takes 2.7 minutes a run since it drives its bits through the logic's
+kit cells, against 49 s for the earlier deck in section 4.

@@ -21,18 +21,18 @@ Every analog block is a hand-written SPICE subcircuit on the kit's transistors, 
 
 ## 2 Results
 
-The table below gives each row of the specification with its figure, the worst over the corners that the row names. All figures come from one `.ci/run` of commit CI_COMMIT on a clean clone (`signoff run signoff/nevo_latch.toml`). "Extracted" means that the comparator core is its extracted layout (capacitance only) and the other blocks are schematics, "schematic" that every block is a schematic with junction areas and estimated wire loads. Nothing here comes from the model.
+The table below gives each row of the specification with its figure, the worst over the corners that the row names. All figures come from one `.ci/run` of commit 3b2439a on a clean clone (`signoff run signoff/nevo_latch.toml`). "Extracted" means that the comparator core is its extracted layout (capacitance only) and the other blocks are schematics, "schematic" that every block is a schematic with junction areas and estimated wire loads. Nothing here comes from the model.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| decision_time, 1 mV input | at most 1.8 ns | TDEC ns | ss_cold | extracted, comp_tdec |
-| kickback | at most 0.4 mV | KICK mV | ff_hot | extracted, comp_kick |
-| noise | at most 0.5 mV rms | NOISE mV rms | ss_hot | schematic, comp_noise (.noise estimate) |
-| offset_sigma, 30 samples | at most 4 mV | OFFSET mV | ss_hot | extracted, comp_offset |
-| conversion_inl | at most 2 LSB | INL LSB | INLAT | extracted, adc_dc (logic co-simulated) |
-| conversion_gain | -5 to 5 % | GAIN % | ff_hot | extracted, adc_dc (logic co-simulated) |
-| conversion_sine | at most 3 LSB | SINE LSB | tt | extracted, adc_sine (logic as kit cells) |
-| power, 1.2 V, 10 MS/s | at most 0.5 mW | POWER mW | tt | extracted, adc_sine (logic 0.186 mW of it) |
+| decision_time, 1 mV input | at most 1.8 ns | 1.248 ns | ss_cold | extracted, comp_tdec |
+| kickback | at most 0.4 mV | 0.0173 mV | ff_hot | extracted, comp_kick |
+| noise | at most 0.5 mV rms | 0.246 mV rms | ss_hot | schematic, comp_noise (.noise estimate) |
+| offset_sigma, 30 samples | at most 4 mV | 2.42 mV | ss_hot | extracted, comp_offset |
+| conversion_inl | at most 2 LSB | 0.419 LSB | ss_cold | extracted, adc_dc (logic co-simulated) |
+| conversion_gain | -5 to 5 % | 2.54 % | ff_hot | extracted, adc_dc (logic co-simulated) |
+| conversion_sine | at most 3 LSB | 0.299 LSB | tt | extracted, adc_sine (logic as kit cells) |
+| power, 1.2 V, 10 MS/s | at most 0.5 mW | 0.325 mW | tt | extracted, adc_sine (logic 0.186 mW of it) |
 | startup_time | at most 2 us | 0.330 us | ss_cold | schematic, bias_start |
 | startup_current | at least 5 uA | 7.14 uA | ss_cold | schematic, bias_start |
 | logic_bench | 0 failures | 0 | tt | RTL, sar_bench in Icarus |
@@ -40,9 +40,9 @@ The table below gives each row of the specification with its figure, the worst o
 | sndr, sndr_stretch, model_agreement | | not measured | | the model is not built yet |
 | flow_violations, setup_slack, hold_slack | | not measured | | the OpenROAD flow script is not written yet |
 
-signoff/comp_core.toml signs off the drawn core alone: DRC clean, LVS matched (66 devices), 2504.5 um2, and decision time at 1 mV on the extracted core of at most CCTDEC ns over the four corners. doc/datasheet.rst gives every figure at every corner, doc/comp_core_extracted.rst the comparator rows on the schematic against the extracted core, and doc/crossings.rst the crossings of supply, temperature and passive corners, where the preamplifier misses two of its own rows (listed in signoff/pending).
+signoff/comp_core.toml signs off the drawn core alone: DRC clean, LVS matched (66 devices), 2504.5 um2, and decision time at 1 mV on the extracted core of at most 1.248 ns over the four corners. doc/datasheet.rst gives every figure at every corner, doc/comp_core_extracted.rst the comparator rows on the schematic against the extracted core, and doc/crossings.rst the crossings of supply, temperature and passive corners, where the preamplifier misses two of its own rows (listed in signoff/pending).
 
-The project's own rows were met in the same run: the front-end residue FERES LSB and top-plate parasitics FEPAR% of the array (fe_linearity), the b9 and b8 step residue at the next CLKC rise DACRES LSB (dac_step, bits driven through the logic's kit cells), the largest bootstrap device voltage 1.586 V (boot_stress), and a preamplifier gain of 4.12 to 5.28, a tail of 38 to 85 uA, an output common mode of at least 0.752 V and a time constant of at most 0.260 ns (preamp_op).
+The project's own rows were met in the same run: the front-end residue 0.066 LSB and top-plate parasitics 2.69% of the array (fe_linearity), the b9 and b8 step residue at the next CLKC rise 0.034 LSB (dac_step, bits driven through the logic's kit cells), the largest bootstrap device voltage 1.586 V (boot_stress), and a preamplifier gain of 4.12 to 5.28, a tail of 38 to 85 uA, an output common mode of at least 0.752 V and a time constant of at most 0.260 ns (preamp_op).
 
 ## 3 Use
 
@@ -56,7 +56,7 @@ The commands below build and run the design. Their times were measured on an 8-c
 | `make converter` | runs the whole converter at tt (adc_dc) and prints each held input with its code | about 8 minutes |
 | `make sine` | runs the near-Nyquist sine at tt with the logic on transistors (adc_sine) and prints its codes, fit error and power | about 22 minutes |
 | `make crossings` | runs each block's shortest bench at the crossings of doc/crossings.rst, outside CI | about 22 minutes, estimated from the CPU times of its 30 runs (not timed as a whole) |
-| `make test` | pytest on the measurement code and the logic, then `signoff run` on every configuration in signoff/ | CI_MINUTES minutes |
+| `make test` | pytest on the measurement code and the logic, then `signoff run` on every configuration in signoff/ | about 30 minutes (1775 s for the whole `.ci/run` of commit 3b2439a) |
 
 `.ci/run` installs the Python packages in requirements.txt and the Debian packages that the build uses, checks that the tools above are present, runs `make clean test` and prints its wall time.
 
