@@ -147,8 +147,16 @@ with the run that shows it fixed, or the reason that it is still open.
        signoff started it after the comparator benches, so CI took 74
        minutes.
      - high
-     - ADC_SINE_FIX
-     - ADC_SINE_COVER
+     - adc_sine converts eight times and keeps seven samples of a 3-in-7
+       sine at 4.29 MHz, with the synthesised logic on transistors and the
+       power figure, so one run takes 21 to 24 minutes. adc_dc restores
+       ngspice's truncation tolerance, which its XSPICE devices had lowered,
+       and halves its time with the same codes. trap and KLU were measured on
+       whole runs and are used by no bench. signoff queues runs in the order
+       of the locked rows, so adc_sine starts about 4 minutes in rather than
+       first, which stands in signoff/pending as a tool item.
+     - The final ``.ci/run`` (1775 s on 8 cores, longest run adc_sine at
+       24.4 minutes) and the profiles and run times in doc/ci_time.rst
    * - 12
      - A model run as planned (decision time at four inputs, offset, noise,
        DAC weights and the front end's charge error at three inputs) costs
