@@ -112,12 +112,13 @@ released, and discard the first conversion.
 5 Performance
 =============
 
-The table below gives each figure at every corner simulated. Each comes from
-``signoff sim signoff/nevo_latch.toml BENCH`` at the four corners, the
-comparator rows (comp_tdec, comp_kick and the 30 fixed-seed samples of
-comp_offset) on commit 039ed2b (doc/comp_core_extracted.rst) and the others on
-commit 61a8408, which holds the same core. The last column says which netlist
-carries the comparator core ("none" for a bench without it). conversion_sine and power run at tt
+The table below gives each figure at every corner simulated, from the
+``.ci/run`` of commit 3b2439a on a clean clone (``signoff run
+signoff/nevo_latch.toml``, spec/values.csv of that run). The last column says
+which netlist carries the comparator core ("none" for a bench without it).
+signoff's report labels every row of this configuration "schematic", but each
+run that holds comp_core simulated its Magic extraction, as the run's
+cells.spice and the report's notes show (signoff/pending, report_netlist_label). conversion_sine and power run at tt
 alone, and offset_sigma at the two slow corners.
 
 =======================================  ==========  ========  ========  ========  ========  ==========
