@@ -13,15 +13,20 @@ SAMPLES = 7
 CLOCKS_PER_CONVERSION = 13
 
 
-def sine_hz():
+def input_hz(fclk):
     """Input frequency of the deck: CYCLES periods in SAMPLES conversions."""
+    if not fclk > 0:
+        raise MeasureError(f"clock frequency {fclk} is not positive")
+    return fclk / CLOCKS_PER_CONVERSION * CYCLES / SAMPLES
+
+
+def sine_hz():
+    """Input frequency at the corner's clock, from signoff's environment."""
     try:
         fclk = float(os.environ["SIGNOFF_FCLK"])
     except (KeyError, ValueError) as error:
         raise MeasureError(f"clock frequency not set: {error}") from None
-    if not fclk > 0:
-        raise MeasureError(f"clock frequency {fclk} is not positive")
-    return fclk / CLOCKS_PER_CONVERSION * CYCLES / SAMPLES
+    return input_hz(fclk)
 
 
 def main():

@@ -49,7 +49,7 @@ def plot_sine(folder, out, label):
                                     adc_record.CONVERSION_COLUMNS)
     kept = post_adc_sine.SAMPLES
     results = adc_record.conversions(record, VDD_TT)[1:1 + kept]
-    sine_hz = FCLK_TT / post_adc_sine.CLOCKS_PER_CONVERSION * post_adc_sine.CYCLES / kept
+    sine_hz = post_adc_sine.input_hz(FCLK_TT)
     times = np.array([instant for instant, _, _ in results])
     codes = np.array([code for _, _, code in results])
     amplitude, phase, offset, residuals = measure.sine_fit(times, codes, sine_hz)
@@ -63,7 +63,7 @@ def plot_sine(folder, out, label):
     axis.set_title(f"{sine_hz / 1e6:.2f} MHz, -1 dBFS at 10 MS/s: largest fit error "
                    f"{np.max(np.abs(residuals)):.2f} LSB", fontsize=9)
     axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.0, 1.0))
-    _note(axis, f"adc_sine at tt, comparator core extracted, {label}")
+    _note(axis, f"adc_sine at tt, {label}")
     fig.tight_layout()
     fig.savefig(out / "adc_sine_tt.png")
     plt.close(fig)
@@ -88,7 +88,7 @@ def plot_dc(folder, out, label):
     axis.set_ylabel("deviation from endpoint line (LSB)")
     axis.set_title(f"Held inputs: largest deviation {inl:.2f} LSB, gain error {gain:.2f}%",
                    fontsize=9)
-    _note(axis, f"adc_dc at tt, comparator core extracted, {label}")
+    _note(axis, f"adc_dc at tt, {label}")
     fig.tight_layout()
     fig.savefig(out / "adc_dc_tt.png")
     plt.close(fig)

@@ -71,7 +71,7 @@ The sources are laid out by kind, as follows.
 | benches/ | ngspice decks named as their benches, the co-simulation and kit-cell wrappers of the logic, the logic's testbench |
 | model/ | measurement functions and the post scripts of the whole-converter benches |
 | layout/ | comp_core.py, the gdstk script that draws the comparator core into build/gds/ |
-| tools/ | gm/ID tables, synthesis of the logic to kit cells, plots |
+| tools/ | gm/ID tables, synthesis of the logic to kit cells, plots, the layout picture and the crossing corners (crossings.toml) |
 | signoff/ | the configuration, the copied limits file and the pending list |
 | tests/ | tests of the measurement code and the logic, cases/, fixtures/ and faults/ |
 | doc/ | datasheet, design review table, CI time, design notes, gm/ID tables and plots |
