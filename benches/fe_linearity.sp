@@ -131,7 +131,8 @@ XFU0  UP0   U0I VDD 0 sg13g2_buf_1
 .save v(TOPP) v(TOPN) v(TCLK)
 * ngspice takes the print step as the largest step unless one is given, which
 * walked the whole run in 10 ps steps. 250 ps leaves the edges to the
-* truncation-error control and moves no residue by more than 0.01 mV.
+* truncation-error control and moved no residue by more than 0.01 mV at tt
+* and ss_cold, the two corners compared.
 .tran 10p {t0+6*tslot} 0 250p
 
 .control
