@@ -318,5 +318,11 @@ Longest single run              adc_sine at tt, 24.4 min
 Simulation time of the runs     105.5 min, added up as above
 ==============================  ==========================================
 
+``.ci/run`` was run once more, in the same way, on commit a6eeb49, which adds
+a test of the boot_stress device table and changes no deck's circuit or
+stimulus. It printed ``ci wall time: 1783 s on 8 cores`` (29.7 minutes), every
+figure of spec/values.csv equal to the run above, 97.5 minutes of run time
+added up as above, and adc_sine at tt again the longest run at 24.9 minutes.
+
 dac_step takes 2.7 minutes a run since it drives its bits through the logic's
 kit cells, against 49 s for the earlier deck in section 4.
