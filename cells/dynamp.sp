@@ -8,6 +8,11 @@
 * capacitance off LP and LN and keeps the latch swing away from the inputs.
 * The long tail switch sets the integration current, so that LP and LN fall by
 * only a few hundred mV before LAT rises.
+*
+* XM10 cuts the tail off together with the cascodes. A tail left on after LAT
+* pulls XN, XP and CS to ground, and the pair's channel charge then drags both
+* preamplifier outputs down by tens of mV, which the steered preamplifier
+* device passes to one top plate at large inputs.
 
 .subckt dynamp INP INN LP LN CLKC LAT VDD VSS
 
@@ -15,11 +20,12 @@
 * Input pair and tail switch
 * ------------------------------------------------------------------------------
 * Each side is two units of a cross quad, A B over B A, so XM1 is XM1A and XM1B.
-XM1A  XN      INP     CS      VSS  sg13_lv_nmos w=3u   l=0.2u  ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; half of 6 um, gm/ID about 16 at 24 uA (tt tables, L 0.13 and 0.25)
-XM1B  XN      INP     CS      VSS  sg13_lv_nmos w=3u   l=0.2u  ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; diagonal partner of XM1A
-XM2A  XP      INN     CS      VSS  sg13_lv_nmos w=3u   l=0.2u  ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; matches XM1A, about 1 mV offset after preamp gain
-XM2B  XP      INN     CS      VSS  sg13_lv_nmos w=3u   l=0.2u  ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; diagonal partner of XM2A
-XM5   CS      CLKC    VSS     VSS  sg13_lv_nmos w=0.5u l=1u    as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; long, about 50 uA at tt sets the integration rate
+XM1A  XN      INP     CS      VSS  sg13_lv_nmos w=1.5u l=0.2u  ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u ; half of 3 um, small gate charge on the preamplifier output
+XM1B  XN      INP     CS      VSS  sg13_lv_nmos w=1.5u l=0.2u  ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u ; diagonal partner of XM1A
+XM2A  XP      INN     CS      VSS  sg13_lv_nmos w=1.5u l=0.2u  ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u ; matches XM1A, about 1.7 mV offset after preamp gain
+XM2B  XP      INN     CS      VSS  sg13_lv_nmos w=1.5u l=0.2u  ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u ; diagonal partner of XM2A
+XM5   CS      CLKC    TS      VSS  sg13_lv_nmos w=0.5u l=1u    as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; long, about 50 uA at tt sets the integration rate
+XM10  TS      LATB    VSS     VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; off with the cascodes, small beside XM5's resistance
 
 * ------------------------------------------------------------------------------
 * Cascodes

@@ -28,14 +28,18 @@ XM4   VDD     SAMPLE  TAIL    VSS  sg13_lv_nmos w=8u  l=0.13u ng=2 as=2.72p ad=1
 XM5   TAIL    VBN     VSS     VSS  sg13_lv_nmos w=12u l=1u    ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; 6 units of bias XM6, 7 would reach 100 uA at ff_hot
 
 * ------------------------------------------------------------------------------
-* Output clamp
+* Output clamps
 * ------------------------------------------------------------------------------
 * After the first DAC steps the input can steer the whole tail into one device,
 * whose drain would then fall well below its gate. Its triode channel charge
-* settles with the outputs and lands on one floating top plate. The clamps
-* hold the outputs within about 0.6 V of each other and are off near balance.
-XM9   OUTP    OUTP    OUTN    VSS  sg13_lv_nmos w=0.3u l=0.5u  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, adds about 0.01 ns to the output tau
-XM10  OUTN    OUTN    OUTP    VSS  sg13_lv_nmos w=0.3u l=0.5u  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches XM9
+* settles with the outputs and lands on one floating top plate. Each clamp
+* conducts from VDD once its output falls far below the balanced level, which
+* matters at the fast corners with their large load drop, and is off near
+* balance. Clamps across the outputs would hand the dynamic amplifier's dip on
+* the high output to the low one, whose steered device passes it to the top
+* plate.
+XM9   VDD     VDD     OUTP    VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; short for a high threshold, 6% of the gain at ff_hot
+XM10  VDD     VDD     OUTN    VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches XM9
 
 * ------------------------------------------------------------------------------
 * Common-source pull-up and SAMPLE inverter

@@ -315,22 +315,20 @@ steer = mos(6.2, 46.0, 4.0, 0.13, ["VDD", "TAIL", "CS", "TAIL", "VDD"],
 # XM5, six units of the bias diode
 sink = mos(9.2, 46.0, 2.0, 1.0, ["VSS", "TAIL"] * 3 + ["VSS"], ["VBN"] * 6)
 
-# clamps, each gate tied to its own drain
-clamp_n = mos(-9.0, 48.0, 0.3, 0.5, ["OUTN", "OUTP"], ["OUTN"])
-clamp_p = mos(-7.5, 48.0, 0.3, 0.5, ["OUTN", "OUTP"], ["OUTP"])
-for dev, i in ((clamp_n, 0), (clamp_p, 1)):
-    x = dev.s[i]
-    _, bx0, bx1 = dev.g[0]
-    m1(x - WIRE1 / 2, dev.pad0, x + WIRE1 / 2, dev.y0)
-    m1(min(x - WIRE1 / 2, bx0), dev.pad0, max(x + WIRE1 / 2, bx1), dev.pad1)
+# clamps XM9 and XM10 on a shared VDD drain, gates on VDD
+clamp = mos(-9.0, 48.0, 0.3, 0.13, ["OUTP", "VDD", "OUTN"], ["VDD", "VDD"])
+m1(clamp.s[1] - WIRE1 / 2, clamp.pad0, clamp.s[1] + WIRE1 / 2, clamp.y0)
 
 track(46.4, [(pair.s[i], 1) for i in (0, 1, 3, 5, 7, 9, 10)] + [(5.85, 2), (steer.s[2], 1)])
-for dev, i in ((clamp_n, 1), (clamp_p, 1)):
-    strip_to(dev, i, 48.6, via=0)
-for dev in (clamp_n, clamp_p):
-    strip_to(dev, 0, 49.6, via=0)
-track(48.6, [(clamp_n.s[1], 1), (clamp_p.s[1], 1), (pair.s[4], 1), (pair.s[6], 1), (-0.8, 2)])
-track(49.6, [(clamp_n.s[0], 1), (clamp_p.s[0], 1), (pair.s[2], 1), (pair.s[8], 1), (0.8, 2)])
+strip_to(clamp, 0, 48.6, via=0)
+strip_to(clamp, 2, 49.6, via=0)
+track(48.6, [(clamp.s[0], 1), (pair.s[4], 1), (pair.s[6], 1), (-0.8, 2)])
+track(49.6, [(clamp.s[2], 1), (pair.s[2], 1), (pair.s[8], 1), (0.8, 2)])
+
+# clamp drain from the left dummy load's VDD riser
+stack(clamp.s[1], clamp.pady)
+riser(clamp.s[1], top, clamp.pady)
+track(top, [(clamp.s[1], 2), (-2.4, 2)])
 
 track(steer.pady, [(padx(steer, 0), 1), (padx(steer, 2), 1), (10.5, 2)])
 pad_to(steer, 1, 45.1)
@@ -344,13 +342,15 @@ track(46.4, [(sink.s[i], 1) for i in (0, 2, 4, 6)] + [(XVSS, 2)])
 # ------------------------------------------------------------------------------
 # Bottom row A B, top row B A, cascodes B A; A is XM1 (OUTP, XN), B is XM2.
 
-quad_ba = mos(-2.33, 54.0, 1.5, 0.2, ["CSD", "XN", "CSD"], ["OUTP", "OUTP"])
-quad_bb = mos(0.87, 54.0, 1.5, 0.2, ["CSD", "XP", "CSD"], ["OUTN", "OUTN"])
-quad_tb = mos(-2.33, 57.9, 1.5, 0.2, ["CSD", "XP", "CSD"], ["OUTN", "OUTN"])
-quad_ta = mos(0.87, 57.9, 1.5, 0.2, ["CSD", "XN", "CSD"], ["OUTP", "OUTP"])
+quad_ba = mos(-2.33, 54.0, 0.75, 0.2, ["CSD", "XN", "CSD"], ["OUTP", "OUTP"])
+quad_bb = mos(0.87, 54.0, 0.75, 0.2, ["CSD", "XP", "CSD"], ["OUTN", "OUTN"])
+quad_tb = mos(-2.33, 57.9, 0.75, 0.2, ["CSD", "XP", "CSD"], ["OUTN", "OUTN"])
+quad_ta = mos(0.87, 57.9, 0.75, 0.2, ["CSD", "XN", "CSD"], ["OUTP", "OUTP"])
 casc_b = mos(-3.26, 60.4, 1.0, 0.13, ["LP", "XP"], ["LATBD"])
 casc_a = mos(2.45, 60.4, 1.0, 0.13, ["XN", "LN"], ["LATBD"])
-tail_d = mos(3.5, 54.0, 0.5, 1.0, ["CSD", "VSS"], ["CLKC"])
+# tail switch XM5 on CLKC and XM10 on LATB below it
+tail_d = mos(3.5, 54.0, 0.5, 1.0, ["CSD", "TS"], ["CLKC"])
+tail_s = mos(5.6, 54.0, 1.0, 0.13, ["TS", "VSS"], ["LATBD"])
 
 # OUTP and OUTN from the loads, mirrored about the axis
 riser(-0.8, top, 55.9)
@@ -366,9 +366,12 @@ track(57.16, [(0.8, 2), (padx(quad_tb, 0), 1)])
 track(54.35, [(x, 1) for x in quad_ba.s[0::2] + quad_bb.s[0::2]] + [(0.0, 2), (tail_d.s[0], 1)])
 track(58.25, [(x, 1) for x in quad_tb.s[0::2] + quad_ta.s[0::2]] + [(0.0, 2)])
 riser(0.0, 54.35, 58.25)
-track(54.35, [(tail_d.s[1], 1), (XVSS, 2)])
+m1(tail_d.s[1] - WIRE1 / 2, 54.1, tail_s.s[0] + WIRE1 / 2, 54.31)
+track(54.35, [(tail_s.s[1], 1), (XVSS, 2)])
 
 # XN and XP cross over between the rows, between OUTP's and OUTN's crossings
+for dev, y in ((quad_ba, 55.1), (quad_bb, 55.1), (quad_ta, 59.0), (quad_tb, 59.0)):
+    strip_to(dev, 1, y, via=0)
 stack(quad_ba.s[1], 55.1)
 stack(quad_bb.s[1], 55.1)
 riser(quad_ba.s[1], 55.1, 56.32)
@@ -382,7 +385,9 @@ track(59.0, [(-2.6, 2), (quad_tb.s[1], 1)])
 stack(casc_a.s[0], 60.9)
 stack(casc_b.s[1], 60.9)
 
-track(casc_b.pady, [(padx(casc_b, 0), 1), (padx(casc_a, 0), 1), (8.37, 2)])
+track(casc_b.pady, [(padx(casc_b, 0), 1), (padx(casc_a, 0), 1), (7.1, 2), (8.37, 2)])
+track(tail_s.pady, [(padx(tail_s, 0), 1), (7.1, 2)])
+riser(7.1, tail_s.pady, casc_b.pady)
 
 # ------------------------------------------------------------------------------
 # Latch and logic rows

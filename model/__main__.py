@@ -130,6 +130,9 @@ def main():
         state = "" if slot.decided else "  no decision of this sign, taken as the evaluate half"
         print(f"  slot {slot.vin * 1e3:+9.3f} mV  transistors {slot.tdec * 1e9:.4f} ns  "
               f"model {float(comp.decision_time(slot.vin)) * 1e9:.4f} ns{state}")
+    for sign, table in (("+", comp.kick_high), ("-", comp.kick_low)):
+        changes = ", ".join(f"{size * 1e3:g} mV {change * 1e6:+.2f} uV" for size, change in table)
+        print(f"  kick after {sign} decisions: {changes}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"model run: {cpu:.0f} CPU-s, {time.time() - started:.0f} s wall")

@@ -11,6 +11,12 @@ decided and vsat the input at which the handed imbalance reaches the latch's
 swing. skew is the difference between the two outputs' paths. A decision is
 metastable when t(v) exceeds the time that the logic allows, and the SR latch
 then still shows the previous decision when the flip-flop samples it.
+
+The top-plate change that an evaluate and reset cycle leaves behind depends on
+the sign of the decision and on the size of the input, because a steered
+preamplifier hands the dynamic amplifier's swing to one top plate. It is taken
+from the fit slots of the same sign, interpolated in ln |v| between the slot
+sizes and held beyond the smallest and largest of them.
 """
 
 import math
@@ -60,14 +66,24 @@ class Comparator:
     tau: float
     vsat: float
     skew: float
-    kick_high: float
-    kick_low: float
+    kick_high: tuple  # (input size, top-plate change) of each decided fit slot above zero
+    kick_low: tuple   # the same below zero
     slots: tuple
 
     def decision_time(self, vin):
         vin = np.asarray(vin, dtype=float)
         return (self.t0 + self.tau * np.log1p(self.vsat / np.abs(vin))
                 + self.skew * np.sign(vin))
+
+    def kick(self, vin, decision):
+        """Top-plate change left by a decision on input vin (offset removed)."""
+        table = self.kick_high if decision else self.kick_low
+        if not table:
+            return 0.0
+        sizes = np.array([size for size, _ in table])
+        changes = np.array([change for _, change in table])
+        size = min(max(abs(vin), sizes[0]), sizes[-1])
+        return float(np.interp(math.log(size), np.log(sizes), changes))
 
     def metastable_below(self, allowed):
         """Largest |v| whose decision comes later than `allowed`, for the slower sign."""
@@ -189,7 +205,14 @@ def characterise(check, fclk):
     except ValueError as error:
         raise FitError(f"model_comparator: {error}; {len(fitted)} of "
                        f"{2 * len(FIT_INPUTS)} fit inputs decided in their sign", slots) from None
-    high = [slot.kick for slot in fitted if slot.vin > 0]
-    low = [slot.kick for slot in fitted if slot.vin < 0]
-    return Comparator(offset, noise(), t0, tau, vsat, skew, float(np.mean(high)),
-                      float(np.mean(low)), tuple(slots))
+    high = kick_table(fitted, 1)
+    low = kick_table(fitted, -1)
+    if not high or not low:
+        raise FitError("model_comparator: no decided fit slot of one sign for the kickback",
+                       slots)
+    return Comparator(offset, noise(), t0, tau, vsat, skew, high, low, tuple(slots))
+
+
+def kick_table(slots, sign):
+    """(size, top-plate change) of the slots of one sign, smallest size first."""
+    return tuple(sorted((abs(slot.target), slot.kick) for slot in slots if slot.target * sign > 0))

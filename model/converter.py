@@ -11,8 +11,9 @@ yet:
 
 COMP_P follows the sign of u unless the decision comes later than the logic
 allows, in which case the SR latch still holds the previous decision. The
-latch's kickback then moves the floating top plates, and every decision but
-the last moves DAC bit j - 1 by its own weight for that sign.
+kickback of that decision, for its sign and the size of v - offset, then moves
+the floating top plates, and every decision but the last moves DAC bit j - 1
+by its own weight for that sign.
 """
 
 import math
@@ -73,7 +74,7 @@ def convert(inputs, comparator, dac, temp_c, allowed, rng, noise=True):
                 decision = int(seen > 0)
             previous = decision
             code |= decision << bit
-            kicked += comparator.kick_high if decision else comparator.kick_low
+            kicked += comparator.kick(top - comparator.offset, decision)
             if bit > 0:
                 last = (bit - 1, decision)
                 sides = sides + dac.steps[last]

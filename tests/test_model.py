@@ -31,7 +31,7 @@ def ideal_dac(error_bit=None, error_units=0.0):
 
 
 def ideal_comparator(noise=0.0, offset=0.0, t0=0.5e-9):
-    return comparator.Comparator(offset, noise, t0, 40e-12, 10e-3, 0.0, 0.0, 0.0, ())
+    return comparator.Comparator(offset, noise, t0, 40e-12, 10e-3, 0.0, (), (), ())
 
 
 # ------------------------------------------------------------------------------
@@ -46,7 +46,7 @@ def test_fit_recovers_a_known_curve_and_predicts_1mv():
     assert t0 == pytest.approx(0.5e-9, rel=0.01)
     assert tau == pytest.approx(40e-12, rel=0.03)
     assert skew == pytest.approx(5e-12, abs=0.3e-12)
-    model = comparator.Comparator(0, 0, t0, tau, vsat, skew, 0, 0, ())
+    model = comparator.Comparator(0, 0, t0, tau, vsat, skew, (), (), ())
     assert float(model.decision_time(1e-3)) == pytest.approx(float(curve(1e-3, skew=5e-12)), rel=0.005)
 
 
@@ -179,6 +179,55 @@ def test_comparator_noise_costs_what_it_should():
     assert sndr == pytest.approx(57.5, abs=0.6)
 
 
+def kick_comparator(high, low):
+    return comparator.Comparator(0, 0, 0.5e-9, 40e-12, 10e-3, 0.0, high, low, ())
+
+
+def test_a_kick_after_each_decision_of_one_sign_moves_the_code():
+    # 0.25 LSB decides 1 then nine 0s, 100.5 LSB mixes both signs
+    lsb = 0.8 / 512
+    inputs = np.array([0.25 * lsb, 100.5 * lsb])
+
+    def codes(high, low):
+        rng = np.random.default_rng(5)
+        record = converter.convert(inputs, kick_comparator(high, low), ideal_dac(), 27.0,
+                                   3.5e-9, rng, noise=False)
+        return list(record.codes)
+
+    assert codes(((1e-3, 0.0),), ((1e-3, 0.0),)) == [512, 612]
+    assert codes(((1e-3, lsb),), ((1e-3, 0.0),)) == [513, 615]
+    assert codes(((1e-3, 0.0),), ((1e-3, lsb),)) == [518, 615]
+    assert codes(((1e-3, -lsb),), ((1e-3, 0.0),)) == [512, 609]
+    assert codes(((1e-3, 2 * lsb),), ((1e-3, 0.0),)) != [513, 615]
+
+
+def test_kick_follows_the_slots_of_its_sign_and_size():
+    model = kick_comparator(((3e-3, 1e-6), (30e-3, 3e-6), (300e-3, 5e-6)),
+                            ((3e-3, -2e-6), (300e-3, -8e-6)))
+    assert model.kick(30e-3, 1) == pytest.approx(3e-6)
+    assert model.kick(-30e-3, 1) == pytest.approx(3e-6)
+    assert model.kick(30e-3, 0) == pytest.approx(-5e-6)
+    assert model.kick(math.sqrt(3e-3 * 30e-3), 1) == pytest.approx(2e-6)
+    assert model.kick(3e-3, 0) == pytest.approx(-2e-6)
+
+
+def test_kick_is_held_beyond_the_slots():
+    model = kick_comparator(((3e-3, 1e-6), (300e-3, 5e-6)), ((3e-3, -2e-6), (300e-3, -8e-6)))
+    assert model.kick(0.0, 1) == pytest.approx(1e-6)
+    assert model.kick(1e-3, 0) == pytest.approx(-2e-6)
+    assert model.kick(0.78, 1) == pytest.approx(5e-6)
+    assert model.kick(-0.78, 0) == pytest.approx(-8e-6)
+
+
+def test_kick_table_takes_one_sign_smallest_first():
+    slots = [comparator.Slot(100e-3, 100e-3, True, 0.5e-9, 4e-6, 0),
+             comparator.Slot(-3e-3, -3e-3, True, 0.6e-9, -1e-6, 0),
+             comparator.Slot(3e-3, 3e-3, True, 0.6e-9, 2e-6, 0)]
+    assert comparator.kick_table(slots, 1) == ((3e-3, 2e-6), (100e-3, 4e-6))
+    assert comparator.kick_table(slots, -1) == ((3e-3, -1e-6),)
+    assert comparator.kick_table([], 1) == ()
+
+
 def test_a_slow_comparator_repeats_its_previous_decision():
     rng = np.random.default_rng(4)
     slow = ideal_comparator(t0=3.45e-9)
@@ -249,7 +298,7 @@ def test_agreement_takes_the_worse_of_the_two_1mv_slots():
         slots = (comparator.Slot(1e-3, 1e-3, True, first, 0, 0),
                  comparator.Slot(-1e-3, -1e-3, True, second, 0, 0),
                  comparator.Slot(3e-3, 3e-3, True, 0.1e-9, 0, 0))
-        return comparator.Comparator(0, 0, 0.5e-9, 40e-12, 10e-3, 0.0, 0, 0, slots)
+        return comparator.Comparator(0, 0, 0.5e-9, 40e-12, 10e-3, 0.0, (), (), slots)
 
     exact = float(curve(1e-3))
     assert agreement(model_with(exact, exact)) == pytest.approx(0.0, abs=1e-9)
