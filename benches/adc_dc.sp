@@ -99,12 +99,13 @@ XSAR clk rst_n en comp_p comp_n sample sample_b clkc
 .ic v(xadc.topp)={vcm} v(xadc.topn)={vcm} v(comp_p)=0 v(comp_n)={vdd}
 
 * Nine conversions: the first after reset is discarded by the post script.
-* The step is bounded at 250 ps rather than at the print step, which ngspice
-* would otherwise take as the largest step. xtrtol keeps the truncation
-* tolerance at its default of 7, which ngspice otherwise lowers to 1 for the
-* co-simulation's XSPICE devices (doc/notes/adc_dc_trtol.md).
+* The step is bounded at 200 ps rather than at the print step, which ngspice
+* would otherwise take as the largest step. At 250 ps the run stopped at
+* ff_hot with "timestep too small" (doc/notes/adc_dc_step_ff_hot.md). xtrtol
+* keeps the truncation tolerance at its default of 7, which ngspice otherwise
+* lowers to 1 for the co-simulation's XSPICE devices (doc/notes/adc_dc_trtol.md).
 
-.tran 100p {2*period+9*step+period} 0 250p
+.tran 100p {2*period+9*step+period} 0 200p
 
 .control
 set xtrtol=7
