@@ -376,3 +376,38 @@ Wall time of ``.ci/run``        1852 s (30.9 min) on 8 cores, commit 60a2861
 Longest single run              adc_sine at tt, 21.3 min
 Simulation time of the runs     140.6 min, added up as above
 ==============================  ==========================================
+
+9 Run with the routed logic and the full-scale kickback bench
+==============================================================
+
+``.ci/run`` of commit 540be03 ran on a clean clone with an empty HOME on 8
+cores and printed ``ci wall time: 1048 s on 8 cores``, 17.5 minutes. Its
+sign-off ended SIGNOFF PASS for signoff/comp_core.toml and SIGNOFF OPEN for
+signoff/nevo_latch.toml, whose only failed item is logic_power, which stands
+in signoff/pending. The locked rows now list the whole-converter rows first,
+so adc_power, adc_sine and the four adc_dc runs started with the first
+simulations. The times below were read from its run folders as in section 7.
+
+==============  =====  =============  ================
+Bench           Runs   Time, min      Longest run, min
+==============  =====  =============  ================
+model           24     30.0           1.5
+adc_dc          4      15.9           4.2
+comp_offset     60     13.7           0.3
+adc_power       1      12.9           12.9
+comp_kick       4      9.1            2.4
+dac_step        4      4.7            2.4
+adc_sine        1      3.5            3.5
+comp_tdec       4      1.5            0.4
+fe_linearity    4      1.3            0.4
+boot_stress     4      1.3            0.3
+logic_idle      1      1.2            1.2
+other benches   15     0.4            0.1
+Total           126    95.5
+==============  =====  =============  ================
+
+comp_kick runs eight slots, from +-1 mV to +-0.78 V, beside a second front
+end whose comparator does not evaluate, so a run takes 2.3 minutes against
+about 0.5 minutes for the earlier two slots of one front end. adc_power at tt
+was the longest single run at 12.9 minutes, against the 30-minute limit of one
+run.

@@ -195,7 +195,7 @@ with the run that shows it fixed, or the reason that it is still open.
        common-source strips outermost, and the dummies have drain, gate and
        source on the common source. The dynamic amplifier's pair is a cross
        quad of separate diffusions, with the cascodes in a row above it.
-     - signoff/comp_core.toml (drc, lvs: 66 devices, the dummies dropped),
+     - signoff/comp_core.toml (drc, lvs: 67 devices, the dummies dropped),
        decision time on the extracted core at every corner
    * - 15
      - Two crossings could not be kept as rows as planned: ``at`` reaches
@@ -209,3 +209,25 @@ with the run that shows it fixed, or the reason that it is still open.
      - ``make crossings``, doc/crossings.rst. The preamplifier misses its
        output common mode at ff, 1.08 V, 105 C and its gain at ff, 1.32 V,
        -40 C, and both stand in signoff/pending.
+
+4 Faults of the released design
+===============================
+
+The table below keeps the faults found in the released design with their
+repair and the bench that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5
+     - Kickback was measured at +-1 mV only. At +-0.78 V the comparator
+       kicked the top plates by 1.56 mV at ff_hot.
+     - high
+     - Tail cut with the cascodes, clamps from VDD, pair halved.
+     - comp_kick, +-1 mV to +-0.78 V

@@ -53,8 +53,12 @@ sets the SR latch, are never used in the fit, and give tdec_agree_pct, the
 larger of the two differences between t(v) and the transistors. A decision is
 metastable when t(v) is later than the falling edge that registers it, less
 0.2 ns from CLK to CLKC and 0.15 ns of setup (slow Liberty), and the SR latch
-then still shows the previous decision. Each decision moves the floating top
-plates by the kickback that the slots measured for its sign.
+then still shows the previous decision. Each decision then moves the floating
+top plates by the change that the fit slots of its sign left at the end of
+their reset, interpolated in the logarithm of the input's size between the
+slot sizes and held beyond 3 and 100 mV. The model's kick_mv is the largest change within any slot. The
+slots reach 100 mV, and comp_kick bounds the kickback of the evaluate and
+reset cycle up to +-0.78 V.
 
 2.2 Arrays and front end
 ------------------------

@@ -14,12 +14,14 @@ Operation follows the CLKC cycle, as listed below.
 |---|---|---|
 | Reset | CLKC low | PMOS resets hold LP and LN at VDD, the cascodes are on, the latch common source is at VDD, and the SR latch holds the last decision |
 | Integration | CLKC high, LAT low | the long tail switch XM5 (0.5 um / 1 um) draws about 50 uA at tt, and LP and LN fall at rates set by the preamplified input |
-| Regeneration | CLKC high, LAT high | the cascodes are cut off, the latch common source is grounded, and the latch resolves |
+| Regeneration | CLKC high, LAT high | the cascodes and the tail (XM10) are cut off, the latch common source is grounded, and the latch resolves |
 | Output | LP or LN low | two inverters each side drive a NAND SR latch, and COMP_P goes high when INP was above INN |
 
 LAT is the AND of CLKC and CLKC delayed by four inverters, so it rises 175 to 375 ps after CLKC and falls 80 to 175 ps after CLKC falls. The integration current is chosen so that LP and LN fall by a few hundred mV before LAT rises. A stronger tail makes them collapse within 50 ps, and the decision is then set by small load imbalances and not by the input. For the same reason the SR latch is driven through inverters and not straight from LP and LN, because a NAND input's load depends on the held state, and driving the NAND gates directly biased every decision towards the held one.
 
 LP and LN are back within 5% of VDD 450 ps after CLKC falls at the slowest corner (ss_hot), inside the 1 ns allowed for reset.
+
+XM10, on LATB under the tail switch, ends the integration together with the cascodes. XN, XP and the pair's common source then stay where LAT found them. A tail left on until CLKC falls pulls all three to ground, and the pair's channel charge drags both preamplifier outputs down, which a steered preamplifier passes to one top plate (comp_kick_full_scale.md).
 
 ## 3 Devices
 
@@ -27,9 +29,10 @@ The table below lists the sizes of the dynamic amplifier and the latch. Every le
 
 | Cell | Device | Function | W / L |
 |---|---|---|---|
-| dynamp | XM1A, XM1B, XM2A, XM2B | input pair as a cross quad, ng = 2 a unit | 3 um / 0.2 um a unit |
+| dynamp | XM1A, XM1B, XM2A, XM2B | input pair as a cross quad, ng = 2 a unit | 1.5 um / 0.2 um a unit |
 | dynamp | XM3, XM4 | cascodes | 1 um |
 | dynamp | XM5 | tail switch on CLKC | 0.5 um / 1 um |
+| dynamp | XM10 | tail cut-off on LATB, under XM5 | 1 um |
 | dynamp | XM6, XM7 | PMOS resets | 1 um |
 | latch | XM1 to XM4 | cross-coupled inverters | PMOS 2 um, NMOS 2 um |
 | latch | XM5 | common-source switch on LAT | 4 um |
@@ -37,7 +40,7 @@ The table below lists the sizes of the dynamic amplifier and the latch. Every le
 | latch | XM11 to XM18 | LAT delay inverters | 0.5 um and 1 um / 0.15 um |
 | latch | XM41 to XM48 | NAND SR latch | 0.8 um |
 
-comp_core is drawn (comp_core_layout.md), and its wiring comes from the extracted layout. Before it was drawn, the schematic carried estimated wiring of 3 fF on OUTP, OUTN and LAT and 2 fF on LP, LN and CLKC, and the figures in section 5 are from that netlist.
+comp_core is drawn (comp_core_layout.md), and its wiring comes from the extracted layout.
 
 ## 4 Benches
 
@@ -46,7 +49,7 @@ Each bench below is a plain ngspice deck that prints its figures as name = numbe
 | Bench | Method |
 |---|---|
 | comp_tdec | Two bootstrap switches (cells/bootstrap.sp) sample 50 ohm sources onto 2.15 pF of cap_cmim a side, with SAMPLE high for two periods and CLKC high for half a period, half a period after the sampling instant. Clocks come from 100 ps pulses through 50 ohm and kit buffers, and COMP_P and COMP_N each drive a sg13g2_dfrbp_1 D pin. Three conversions at -1, +1 and -1 mV make the last two decisions flip the SR latch. tdec_ns is the slower of the two, from CLKC at the comp_core pin to the rising SR output, both at VDD/2. |
-| comp_kick | The same front end, with two conversions at +1 and -1 mV. kick_mv is the largest change of the differential top-plate voltage from 50 ps before CLKC rises to 100 ps before SAMPLE rises again. |
+| comp_kick | The same front end, with eight conversions at +-1, +-10 and +-100 mV and +-0.78 V, beside an equal front end whose CLKC buffer is held low. kick_mv is the largest difference between the two changes of the differential top-plate voltage from 50 ps before CLKC rises to 100 ps before SAMPLE rises again, settle_mv the quiet copy's own largest change and total_mv the clocked one's (comp_kick_full_scale.md). |
 | comp_noise | .noise of the preamplifier and the dynamic amplifier with CLKC high, LAT low and LP and LN held at VDD - 0.2 V by sources that sense the integrating current. The output current noise is weighted by sinc²(pi f T) of the integration window T, whose noise bandwidth is 1/(2T), from 1 kHz to 100 GHz, and referred to the input through the low-frequency transconductance. T is the LAT delay from a transient of the latch at the same corner, loaded by a dynamic amplifier. |
 | comp_offset | Nine bisection steps from +-16 mV (0.06 mV resolution). Each step is a short transient of two decisions at one held input with the preamplifier on, and the second decision is read. The sampling switches are left out because the input moves between steps. |
 | preamp_op | See preamp_design.md. |
@@ -55,30 +58,12 @@ The rppd loads must make noise for comp_noise to be trusted, because a resistor 
 
 ## 5 Results
 
-The figures below are from the schematic with estimated wiring, the real bias cell and the real bootstrap switch. window_ps is the integration window that comp_noise uses.
-
-| Corner | tdec_ns | kick_mv | vn_mv | window_ps |
-|---|---|---|---|---|
-| tt | 0.497 | 0.0074 | 0.194 | 229 |
-| ss_cold | 1.014 | 0.0084 | 0.164 | 352 |
-| ss_hot | 0.848 | 0.0052 | 0.246 | 359 |
-| ff_hot | 0.363 | 0.0137 | 0.239 | 172 |
-
-The offset below comes from comp_offset over the 30 fixed-seed mismatch samples that signoff draws at each slow corner.
-
-| Corner | Mean, mV | Sigma, mV |
-|---|---|---|
-| ss_cold | -1.07 | 2.23 |
-| ss_hot | -1.68 | 2.91 |
-
-The input pair accounts for about 1.6 mV of the sigma, and the dynamic amplifier and latch, divided by the preamplifier gain, for the rest. Without mismatch the offset is -0.03 mV at ss_hot, so the means are a property of this draw. Adding the two clamp devices to the preamplifier changed the draw of every later device, and the same bench on the earlier netlist gave 2.10 and 2.61 mV. A sigma from 30 samples moves by about 13% from one draw to another. With the clamps disconnected but in place, a sample gives exactly the same offset, so the clamps themselves add none.
+doc/datasheet.rst gives every figure of the comparator at every corner and doc/comp_core_extracted.rst compares the schematic with the extracted core. The input pair accounts for about 1.6 mV of the offset sigma, and the dynamic amplifier and latch, divided by the preamplifier gain, for the rest. A sigma from 30 samples moves by about 13% from one draw to another, and a device added to or removed from the netlist changes the draw of every later device.
 
 ## 6 Open items
 
-The offset sigma at ss_hot is 2.91 mV, over the 2.5 mV target and within the 4 mV limit. The preamplifier gain is lowest there (4.1), so the dynamic amplifier's pair (6 um by 0.2 um) is the next device to enlarge if the target is kept.
+Decision time at ss_cold is 1.25 ns on the extracted core, over the 1.0 ns target of the bit-cycle budget and within the 1.8 ns limit. It is made of the LAT delay (about 370 ps), the latch's regeneration at 1.08 V and -40 C, and the three gates to the SR output. A stronger latch or a shorter delay at the slow corners would recover the target.
 
-Decision time at ss_cold is 1.014 ns, just over the 1.0 ns target and well within the 1.8 ns limit. It is made of the LAT delay (about 370 ps), the latch's regeneration at 1.08 V and -40 C, and the three gates to the SR output. A stronger latch or a shorter delay at the slow corners would recover the target.
-
-The kickback is near 0.01 mV, 2 to 4% of the 0.4 mV limit. Run at tt alone, signoff takes 0.0074 mV for a figure printed without its unit prefix and leaves the row unmeasured, so the comp_kick bench needs as_printed = ["kick_mv"] in signoff/nevo_latch.toml.
+At full-scale input the preamplifier is still settling from its turn-on at the sampling instant when b9 is decided, and its steered device moves its top plate by up to 1.85 mV at ss_hot while it does (comp_kick's settle_mv, extracted). This is not kickback, and the converter benches carry it.
 
 comp_noise and preamp_op instantiate the preamplifier and the dynamic amplifier directly, because their operating points hold nets that are internal to comp_core. They still simulate the schematic of those cells, while every bench that instantiates comp_core simulates its extraction.

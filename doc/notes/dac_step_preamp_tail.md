@@ -12,4 +12,4 @@ After the b9 step the top plates sit at 0.45 and 0.85 V, so one device of the pr
 
 ## 3 Status
 
-Nothing was changed in the arrays for this. The preamplifier was later changed (24u/0.5u input pair and diode clamps across its outputs), and with that version dac_step prints 0.023 LSB at tt, 0.030 at ss_cold, 0.015 at ss_hot and 0.038 at ff_hot. The residue after the largest step therefore depends on the comparator's input, and dac_step must be run again whenever the preamplifier changes.
+Nothing was changed in the arrays for this. The preamplifier was later changed (24u/0.5u input pair and diode clamps across its outputs), and with that version dac_step prints 0.023 LSB at tt, 0.030 at ss_cold, 0.015 at ss_hot and 0.038 at ff_hot. With the clamps from VDD of comp_kick_full_scale.md it prints 0.017 LSB at tt, 0.025 at ss_cold, 0.008 at ss_hot and 0.014 at ff_hot (CI run of commit 540be03). The residue after the largest step therefore depends on the comparator's input, and dac_step must be run again whenever the preamplifier changes.

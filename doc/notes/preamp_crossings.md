@@ -2,14 +2,14 @@
 
 ## 1 What was seen
 
-preamp_op missed two rows at the crossings of doc/crossings.rst (schematic, `make crossings`):
+preamp_op misses two rows at the crossings of doc/crossings.rst (schematic, the preamp_op runs of `make crossings`, with the output clamps from VDD):
 
 | Case | Tail, uA | Output common mode, V | Gain | Row missed |
 |---|---|---|---|---|
-| ff, 1.08 V, 105 C | 79.2 | 0.687 | 4.30 | preamp_output_cm, at least 0.73 V |
+| ff, 1.08 V, 105 C | 79.2 | 0.690 | 4.09 | preamp_output_cm, at least 0.73 V |
 | ff, 1.32 V, -40 C | 63.4 | 1.013 | 6.17 | preamp_gain, at most 6 |
 
-The other three crossings and the four corners meet all four preamp_op rows.
+The other three crossings and the four corners meet all four preamp_op rows. The clamps from VDD conduct a little at balance where the drop is largest, which takes the gain at ff, 1.08 V, 105 C from 4.30 with the earlier clamps across the outputs to 4.09, still within its row (comp_kick_full_scale.md).
 
 ## 2 Cause
 

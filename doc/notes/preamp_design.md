@@ -8,7 +8,7 @@ The tail takes its current from the constant-gm bias (cells/bias.sp), whose loop
 
 While SAMPLE is high, XM4 steers the tail current to VDD and XM6 pulls the common source to VDD. The input pair is then in cut-off with its gates near 0.65 V and its source at VDD. The mirror keeps conducting, so its drain and VBN stay still when the pair turns on at the sampling instant. With the tail switched off instead, the mirror drain fell to ground, and on turn-on VBN was kicked by 80 mV and took about 1 ns to recover. Steering costs the tail current for two of the thirteen cycles, about 12 uW at tt.
 
-After the b9 DAC step the top plates are about 0.4 V apart, which steers the whole tail into one device of the pair. Without a clamp, that device's drain falls to within 0.05 V of its source at ss_hot and ff_hot, and its channel charge then settles over about 1 ns with the outputs and lands on one floating top plate. dac_step showed this as a residue of 0.31 LSB at ff_hot, 2.6 ns after the step. Two small diode-connected NMOS across the outputs (XM9 and XM10) now hold the outputs within 0.5 to 0.65 V of each other. They conduct nothing near balance, leave the gain unchanged, and add about 0.01 ns to the time constant. With them the dac_step residue is at most 0.038 LSB at every corner.
+After the b9 DAC step the top plates are about 0.4 V apart, which steers the whole tail into one device of the pair. Without a clamp, that device's drain falls to within 0.05 V of its source at ss_hot and ff_hot, and its channel charge then settles over about 1 ns with the outputs and lands on one floating top plate. dac_step showed this as a residue of 0.31 LSB at ff_hot, 2.6 ns after the step. Two diode-connected NMOS across the outputs held the outputs within 0.5 to 0.65 V of each other and brought that residue to 0.038 LSB. At full-scale input they also handed the dynamic amplifier's dip on the high output to the low one, whose steered device passed it to its top plate (comp_kick_full_scale.md). Each output now has its own clamp from VDD instead (XM9 and XM10, gate and drain on VDD), short for a high threshold, which conducts once its output falls well below the balanced level. At ff_hot the load drop is largest, and the clamp holds a steered output at about 0.60 V where the clamps across the outputs held it at 0.56 V. At balance it sees VDD less the output common mode (0.41 V at ff_hot) and conducts a little, which takes 6% of the gain at ff_hot, so it is 0.3 um wide.
 
 ## 2 Devices
 
@@ -22,19 +22,19 @@ The table below lists the sizes.
 | XM3 | tail switch to the common source | 8 um / 0.13 um |
 | XM4 | tail steering to VDD while sampling | 8 um / 0.13 um |
 | XM6 | common-source pull-up while sampling | PMOS 2 um / 0.13 um |
-| XM9, XM10 | output clamp, diode-connected across the outputs | 0.3 um / 0.5 um |
+| XM9, XM10 | output clamps, NMOS from VDD with the gate on VDD | 0.3 um / 0.13 um |
 | XM7, XM8 | SAMPLE inverter | 0.5 um and 1 um / 0.13 um |
 
 ## 3 Performance
 
-The figures below come from benches/preamp_op.sp on the schematic with the real bias cell (EN high). The dynamic amplifier in its reset state (CLKC low) and 3 fF of wiring load each output. The time constant is 1/(2 pi f3dB) of the differential gain.
+The figures below come from benches/preamp_op.sp on the schematic with the real bias cell (EN high). The dynamic amplifier in its reset state (CLKC low) and 3 fF of wiring load each output. The time constant is 1/(2 pi f3dB) of the differential gain. The figures are from the `.ci/run` of commit 540be03, with the halved dynamic amplifier pair as the load.
 
 | Corner | tail_ua | vocm_v | gain | tau_ns |
 |---|---|---|---|---|
-| tt | 58.5 | 0.882 | 5.06 | 0.224 |
-| ss_cold | 38.5 | 0.853 | 5.28 | 0.260 |
-| ss_hot | 54.1 | 0.752 | 4.12 | 0.241 |
-| ff_hot | 85.3 | 0.897 | 4.72 | 0.194 |
+| tt | 58.5 | 0.882 | 5.06 | 0.196 |
+| ss_cold | 38.5 | 0.853 | 5.28 | 0.228 |
+| ss_hot | 54.1 | 0.752 | 4.12 | 0.211 |
+| ff_hot | 85.3 | 0.901 | 4.44 | 0.158 |
 
 The capacitance of one input with the pair in cut-off (SAMPLE high) is 32 fF at every corner, which is 1.5% of the 2.15 pF array and 1.7% at cap_bcs. With the pair on it rises to about 80 fF. That capacitance is present only after the sampling instant, and the DAC steps see it as well.
 
