@@ -11,8 +11,8 @@
 *
 * XM10 cuts the tail off together with the cascodes. A tail left on after LAT
 * pulls XN, XP and CS to ground, and the pair's channel charge then drags both
-* preamplifier outputs down by tens of mV, which the steered preamplifier
-* device passes to one top plate at large inputs.
+* preamplifier outputs down, the high one by up to 150 mV, which the steered
+* preamplifier device passes to one top plate at large inputs.
 
 .subckt dynamp INP INN LP LN CLKC LAT VDD VSS
 

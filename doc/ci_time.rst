@@ -411,3 +411,7 @@ end whose comparator does not evaluate, so a run takes 2.3 minutes against
 about 0.5 minutes for the earlier two slots of one front end. adc_power at tt
 was the longest single run at 12.9 minutes, against the 30-minute limit of one
 run.
+
+``.ci/run`` was run once more in the same way on commit 8eff2d4, which changes
+documents and signoff/pending only. It printed ``ci wall time: 1100 s on 8
+cores`` and a spec/values.csv equal to that of 540be03.

@@ -348,7 +348,7 @@ quad_tb = mos(-2.33, 57.9, 0.75, 0.2, ["CSD", "XP", "CSD"], ["OUTN", "OUTN"])
 quad_ta = mos(0.87, 57.9, 0.75, 0.2, ["CSD", "XN", "CSD"], ["OUTP", "OUTP"])
 casc_b = mos(-3.26, 60.4, 1.0, 0.13, ["LP", "XP"], ["LATBD"])
 casc_a = mos(2.45, 60.4, 1.0, 0.13, ["XN", "LN"], ["LATBD"])
-# tail switch XM5 on CLKC and XM10 on LATB below it
+# tail switch XM5 on CLKC, XM10 on LATB beside it and in series below it
 tail_d = mos(3.5, 54.0, 0.5, 1.0, ["CSD", "TS"], ["CLKC"])
 tail_s = mos(5.6, 54.0, 1.0, 0.13, ["TS", "VSS"], ["LATBD"])
 

@@ -16,7 +16,7 @@ settle_mv is the preamplifier still settling from its turn-on at the sampling in
 
 ## 2 Cause
 
-In the released core the dynamic amplifier's tail stayed on after LAT rose. With the cascodes cut off it pulled XN, XP and the pair's common source from about 1.0 V to 0.1 V within 1 ns (ff_hot, +0.78 V, schematic). The pair's channel charge dragged the preamplifier outputs down, the high one by 150 mV. The diode clamps across the outputs conducted at that input, so they handed the dip on the high output to the low one (OUTN, 0.579 to 0.534 V), and the steered preamplifier device in triode passed the low output's dip and its common source's to TOPP. The reset then lifted XN and XP again, and the high output rose by 90 mV.
+In the released core the dynamic amplifier's tail stayed on after LAT rose. With the cascodes cut off it pulled XN, XP and the pair's common source from about 1.0 V to 0.1 V within 1 ns (ff_hot, +0.78 V, schematic, in a copy of comp_kick that saves the inner nodes). The pair's channel charge dragged the preamplifier outputs down, the high one by 150 mV. The diode clamps across the outputs conducted at that input, so they handed the dip on the high output to the low one (OUTN, 0.579 to 0.534 V), and the steered preamplifier device in triode passed the low output's dip and its common source's to TOPP. The reset then lifted XN and XP again, and the high output rose by 90 mV.
 
 ## 3 Fix
 

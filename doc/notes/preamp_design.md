@@ -8,7 +8,7 @@ The tail takes its current from the constant-gm bias (cells/bias.sp), whose loop
 
 While SAMPLE is high, XM4 steers the tail current to VDD and XM6 pulls the common source to VDD. The input pair is then in cut-off with its gates near 0.65 V and its source at VDD. The mirror keeps conducting, so its drain and VBN stay still when the pair turns on at the sampling instant. With the tail switched off instead, the mirror drain fell to ground, and on turn-on VBN was kicked by 80 mV and took about 1 ns to recover. Steering costs the tail current for two of the thirteen cycles, about 12 uW at tt.
 
-After the b9 DAC step the top plates are about 0.4 V apart, which steers the whole tail into one device of the pair. Without a clamp, that device's drain falls to within 0.05 V of its source at ss_hot and ff_hot, and its channel charge then settles over about 1 ns with the outputs and lands on one floating top plate. dac_step showed this as a residue of 0.31 LSB at ff_hot, 2.6 ns after the step. Two diode-connected NMOS across the outputs held the outputs within 0.5 to 0.65 V of each other and brought that residue to 0.038 LSB. At full-scale input they also handed the dynamic amplifier's dip on the high output to the low one, whose steered device passed it to its top plate (comp_kick_full_scale.md). Each output now has its own clamp from VDD instead (XM9 and XM10, gate and drain on VDD), short for a high threshold, which conducts once its output falls well below the balanced level. At ff_hot the load drop is largest, and the clamp holds a steered output at about 0.60 V where the clamps across the outputs held it at 0.56 V. At balance it sees VDD less the output common mode (0.41 V at ff_hot) and conducts a little, which takes 6% of the gain at ff_hot, so it is 0.3 um wide.
+After the b9 DAC step the top plates are about 0.4 V apart, which steers the whole tail into one device of the pair. Without a clamp, that device's drain falls to within 0.05 V of its source at ss_hot and ff_hot, and its channel charge then settles over about 1 ns with the outputs and lands on one floating top plate. dac_step showed this as a residue of 0.31 LSB at ff_hot, 2.6 ns after the step. Two diode-connected NMOS across the outputs held the outputs within 0.5 to 0.65 V of each other and brought that residue to 0.038 LSB. At full-scale input they also handed the dynamic amplifier's dip on the high output to the low one, whose steered device passed it to its top plate (comp_kick_full_scale.md). Each output now has its own clamp from VDD instead (XM9 and XM10, gate and drain on VDD), short for a high threshold, which conducts once its output falls well below the balanced level. At ff_hot the load drop is largest, and with +0.766 V on the inputs the clamp holds the steered output at 0.60 V where the clamps across the outputs held it at 0.56 V (operating point of the schematic preamplifier and dynamic amplifier in a copy of preamp_op, not committed). At balance it sees VDD less the output common mode (0.41 V at ff_hot) and conducts a little, which takes 6% of the gain at ff_hot (4.44 against 4.72 in preamp_op), so it is 0.3 um wide.
 
 ## 2 Devices
 
