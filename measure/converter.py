@@ -36,21 +36,21 @@ def endpoint_line(inputs_v, codes, lsb=LSB_V):
 
     The ideal transfer has codes = vdiff / lsb + 511.5 on average (mid-tread
     floor), so the endpoint slope is compared with 1 / lsb. Returns
-    (inl_lsb, gain_err_pct, deviations), with deviations in LSB, signed.
+    (inl_lsb, gain_err_pct, deviations), with deviations in LSB, signed, in the
+    order of the inputs given.
     """
     x = finite_array(inputs_v, "inputs", 3)
     y = finite_array(codes, "codes", 3)
     if x.size != y.size:
         raise MeasureError("inputs and codes differ in length")
-    order = np.argsort(x)
-    x, y = x[order], y[order]
-    span = x[-1] - x[0]
+    lo, hi = np.argmin(x), np.argmax(x)
+    span = x[hi] - x[lo]
     if span <= 0:
         raise MeasureError("inputs do not span a range")
-    slope = (y[-1] - y[0]) / span
+    slope = (y[hi] - y[lo]) / span
     if slope <= 0:
         raise MeasureError("codes fall as the input rises")
-    line = y[0] + slope * (x - x[0])
+    line = y[lo] + slope * (x - x[lo])
     deviations = y - line
     gain_err_pct = (slope * lsb - 1.0) * 100.0
     return float(np.max(np.abs(deviations))), float(gain_err_pct), deviations

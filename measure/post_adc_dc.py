@@ -1,13 +1,43 @@
 # ==============================================================================
 # post_adc_dc.py    endpoint linearity of the held-input conversions
 # ==============================================================================
+"""Conversions 1 to 9 of benches/adc_dc.sp sit at fixed levels, 9 at the level
+of 1, and 10 to 33 at the six codes around each b8 and b7 carry, placed by the
+run itself where the line through conversions 1 and 8 gives each code. The
+endpoint line of all 33 is the line through the first lowest and the highest
+input, which are conversions 1 and 8, so a carry input that landed where it
+was meant to lies on that line at its target code. One that did not means the
+run's placement failed, and the figures are withheld.
+"""
 
 import os
 import sys
 
+import numpy as np
+
 from measure import MeasureError, adc_record, converter
 
-CONVERSIONS = 8
+FIXED = 9
+CARRY_CODES = [code for carry in (256, 384, 640, 768) for code in range(carry - 3, carry + 3)]
+CONVERSIONS = FIXED + len(CARRY_CODES)
+PLACEMENT_LSB = 0.05
+
+
+def check_placement(codes, deviations):
+    """Fails unless each carry input lies on the endpoint line at its target code."""
+    lines = np.asarray(codes[FIXED:], dtype=float) - np.asarray(deviations[FIXED:])
+    misplaced = [(target, line) for target, line in zip(CARRY_CODES, lines)
+                 if abs(line - target) > PLACEMENT_LSB]
+    if misplaced:
+        target, line = misplaced[0]
+        raise MeasureError(f"{len(misplaced)} carry inputs off their codes, "
+                           f"the first at {line:.2f} for code {target}")
+
+
+def missing_codes(codes):
+    """Target codes of the carry inputs that no carry conversion gave."""
+    given = set(codes)
+    return [target for target in CARRY_CODES if target not in given]
 
 
 def main():
@@ -17,13 +47,21 @@ def main():
         inputs = [vdiff for _, vdiff, _ in results]
         codes = [code for _, _, code in results]
         inl, gain, deviations = converter.endpoint_line(inputs, codes)
+        check_placement(codes, deviations)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"post_adc_dc: {error}", file=sys.stderr)
         return 1
 
-    for (instant, vdiff, code), deviation in zip(results, deviations):
+    targets = [None] * FIXED + CARRY_CODES
+    for (instant, vdiff, code), deviation, target in zip(results, deviations, targets):
+        placed = f"  target {target:4d}" if target is not None else ""
         print(f"conversion at {instant * 1e9:8.2f} ns  vdiff {vdiff * 1e3:8.2f} mV  "
-              f"code {code:4d}  ideal {converter.ideal_code(vdiff):4d}  deviation {deviation:+.2f} LSB")
+              f"code {code:4d}  ideal {converter.ideal_code(vdiff):4d}  "
+              f"deviation {deviation:+.2f} LSB{placed}")
+    carry = float(np.max(np.abs(deviations[FIXED:])))
+    missing = missing_codes(codes[FIXED:])
+    print(f"codes at the carries that no conversion gave: {missing if missing else 'none'}")
+    print(f"carry_inl_lsb = {carry:.4f}")
     print(f"inl_lsb = {inl:.4f}")
     print(f"gain_err_pct = {gain:.4f}")
     return 0

@@ -53,7 +53,11 @@ def test_endpoint_line_finds_bow_and_keeps_order():
     assert inl == pytest.approx(3.0, abs=1e-9)
     assert deviations[4] == pytest.approx(3.0, abs=1e-9)
     shuffled = [8, 0, 3, 5, 1, 7, 2, 6, 4]
-    assert converter.endpoint_line(inputs[shuffled], codes[shuffled])[0] == pytest.approx(inl)
+    again = converter.endpoint_line(inputs[shuffled], codes[shuffled])
+    assert again[0] == pytest.approx(inl)
+    # each deviation stays with its own input
+    assert again[2] == pytest.approx(deviations[shuffled], abs=1e-9)
+    assert again[2][8] == pytest.approx(3.0, abs=1e-9)
 
 
 def test_endpoint_line_worst_either_sign():

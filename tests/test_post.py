@@ -8,7 +8,7 @@ import pytest
 from measure import converter, post_adc_dc
 from tests.test_adc_record import _write_record
 
-INPUTS = [0.0, -0.72, -0.5137, -0.3071, -0.1013, 0.1029, 0.3087, 0.5143, 0.72]
+FIXED_INPUTS = [0.0, -0.72, -0.5137, -0.3071, -0.1013, 0.1029, 0.3087, 0.5143, 0.72, -0.72]
 
 
 def _figures(text):
@@ -20,27 +20,103 @@ def _figures(text):
     return figures
 
 
-def test_post_adc_dc_ideal_codes(tmp_path, monkeypatch, capsys):
-    codes = [converter.ideal_code(v) for v in INPUTS]
-    _write_record(tmp_path / "adc_dc.dat", codes, INPUTS)
+def _dc_case(tmp_path, monkeypatch, gain=1.0, shift=None, volts_a_code=None):
+    """adc_dc's record for a converter of the given gain. The carry inputs are
+    placed as the deck places them, on the line through conversions 1 and 8;
+    shift maps a target code to the code that the converter gives instead."""
+    def convert(v):
+        return int(min(1023, max(0, np.floor(v * gain / converter.LSB_V) + 512)))
+    codes = [convert(v) for v in FIXED_INPUTS]
+    lo, hi = codes[1], codes[8]
+    step = (FIXED_INPUTS[8] - FIXED_INPUTS[1]) / (hi - lo)
+    if volts_a_code is not None:
+        step = volts_a_code
+    zero = FIXED_INPUTS[1] - lo * step
+    carry_inputs = [zero + step * target for target in post_adc_dc.CARRY_CODES]
+    carry_codes = [convert(v) for v in carry_inputs]
+    if shift:
+        carry_codes = [shift.get(code, code) for code in carry_codes]
+    _write_record(tmp_path / "adc_dc.dat", codes + carry_codes, FIXED_INPUTS + carry_inputs)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    return codes + carry_codes
+
+
+def test_post_adc_dc_carry_codes_lie_around_b8_and_b7_carries():
+    assert post_adc_dc.CARRY_CODES[:6] == [253, 254, 255, 256, 257, 258]
+    assert post_adc_dc.CARRY_CODES[-6:] == [765, 766, 767, 768, 769, 770]
+    assert len(post_adc_dc.CARRY_CODES) == 24
+
+
+def test_post_adc_dc_ideal_codes(tmp_path, monkeypatch, capsys):
+    _dc_case(tmp_path, monkeypatch)
     assert post_adc_dc.main() == 0
-    figures = _figures(capsys.readouterr().out)
+    out = capsys.readouterr().out
+    figures = _figures(out)
     assert figures["inl_lsb"] < 1.0
+    assert figures["carry_inl_lsb"] < 0.1
     assert abs(figures["gain_err_pct"]) < 0.2
+    assert "no conversion gave: none" in out
 
 
 def test_post_adc_dc_discards_first_and_sees_gain(tmp_path, monkeypatch, capsys):
     # a first conversion far off the line must not count
-    codes = [1023] + [round(v / converter.LSB_V * 1.03 + 512) for v in INPUTS[1:]]
-    _write_record(tmp_path / "adc_dc.dat", codes, INPUTS)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    codes = _dc_case(tmp_path, monkeypatch, gain=1.03)
+    codes[0] = 1023
+    _write_record(tmp_path / "adc_dc.dat", codes, FIXED_INPUTS + _carry_inputs(codes))
     assert post_adc_dc.main() == 0
     figures = _figures(capsys.readouterr().out)
     assert figures["gain_err_pct"] == pytest.approx(3.0, abs=0.2)
     assert figures["inl_lsb"] < 1.0
+
+
+def _carry_inputs(codes):
+    step = (FIXED_INPUTS[8] - FIXED_INPUTS[1]) / (codes[8] - codes[1])
+    zero = FIXED_INPUTS[1] - codes[1] * step
+    return [zero + step * target for target in post_adc_dc.CARRY_CODES]
+
+
+def test_post_adc_dc_sees_codes_pulled_up_to_a_carry(tmp_path, monkeypatch, capsys):
+    # a comparator that remembers a high b9 decision: 765 to 767 read 768
+    _dc_case(tmp_path, monkeypatch, shift={765: 768, 766: 768, 767: 768})
+    assert post_adc_dc.main() == 0
+    out = capsys.readouterr().out
+    figures = _figures(out)
+    assert figures["carry_inl_lsb"] == pytest.approx(3.0, abs=0.05)
+    assert figures["inl_lsb"] == pytest.approx(3.0, abs=0.05)
+    assert "no conversion gave: [765, 766, 767]" in out
+    assert "code  768  ideal" in out and "deviation +3.00 LSB  target  765" in out
+
+
+def test_post_adc_dc_sees_codes_pulled_down_to_a_carry(tmp_path, monkeypatch, capsys):
+    # and one that remembers a low b9 decision: 256 and 257 read 255
+    _dc_case(tmp_path, monkeypatch, shift={256: 255, 257: 255})
+    assert post_adc_dc.main() == 0
+    out = capsys.readouterr().out
+    figures = _figures(out)
+    assert figures["carry_inl_lsb"] == pytest.approx(2.0, abs=0.05)
+    assert "no conversion gave: [256, 257]" in out
+    assert "deviation -2.00 LSB  target  257" in out
+
+
+def test_post_adc_dc_sees_the_repeated_level_differ(tmp_path, monkeypatch, capsys):
+    # conversion 9 repeats conversion 1's level; two codes up must show as 2 LSB
+    codes = _dc_case(tmp_path, monkeypatch)
+    codes[9] += 2
+    _write_record(tmp_path / "adc_dc.dat", codes, FIXED_INPUTS + _carry_inputs(codes))
+    assert post_adc_dc.main() == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["inl_lsb"] == pytest.approx(2.0, abs=0.01)
+    assert figures["carry_inl_lsb"] < 0.1
+
+
+def test_post_adc_dc_refuses_carry_inputs_off_their_codes(tmp_path, monkeypatch, capsys):
+    # the run's placement left at zero: every carry input at 0 V
+    _dc_case(tmp_path, monkeypatch, volts_a_code=1e-12)
+    assert post_adc_dc.main() == 1
+    captured = capsys.readouterr()
+    assert "inl_lsb" not in captured.out
+    assert "carry inputs off their codes" in captured.err
 
 
 def test_post_adc_dc_fails_without_record(tmp_path, monkeypatch, capsys):
@@ -51,8 +127,8 @@ def test_post_adc_dc_fails_without_record(tmp_path, monkeypatch, capsys):
 
 
 def test_post_adc_dc_fails_with_too_few_conversions(tmp_path, monkeypatch, capsys):
-    codes = [converter.ideal_code(v) for v in INPUTS[:5]]
-    _write_record(tmp_path / "adc_dc.dat", codes, INPUTS[:5])
+    codes = [converter.ideal_code(v) for v in FIXED_INPUTS]
+    _write_record(tmp_path / "adc_dc.dat", codes, FIXED_INPUTS)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert post_adc_dc.main() == 1

@@ -27,7 +27,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from measure import adc_record, converter, post_adc_sine  # noqa: E402
+from measure import adc_record, converter, post_adc_dc, post_adc_sine  # noqa: E402
 
 FCLK_TT = 130e6
 VDD_TT = 1.2
@@ -80,18 +80,26 @@ def plot_sine(folder, out, label):
 def plot_dc(folder, out, label):
     record = adc_record.read_record(os.path.join(folder, "adc_dc.dat"),
                                     adc_record.CONVERSION_COLUMNS)
-    results = adc_record.conversions(record, VDD_TT)[1:]
+    results = adc_record.conversions(record, VDD_TT)[1:1 + post_adc_dc.CONVERSIONS]
     inputs = np.array([vdiff for _, vdiff, _ in results])
     codes = np.array([code for _, _, code in results])
     inl, gain, deviations = converter.endpoint_line(inputs, codes)
-    order = np.argsort(inputs)
+    fixed = slice(0, post_adc_dc.FIXED)
+    carry = slice(post_adc_dc.FIXED, None)
     fig, axis = _figure()
-    axis.bar(inputs[order] * 1e3, deviations[order], width=40, color="C0")
+    axis.plot(codes[fixed], deviations[fixed], "o", color="C0", label="levels over the range")
+    axis.plot(codes[carry], deviations[carry], "s", color="C1", markersize=4,
+              label="six codes around each b8 and b7 carry")
+    for limit in (-2, 2):
+        axis.axhline(limit, color="C3", linewidth=0.8, linestyle="--")
     axis.axhline(0, color="0.3", linewidth=0.8)
-    axis.set_xlabel("differential input (mV)")
+    axis.set_xlim(0, 1023)
+    axis.set_ylim(-3.5, 3.5)
+    axis.set_xlabel("code")
     axis.set_ylabel("deviation from endpoint line (LSB)")
     axis.set_title(f"Held inputs: largest deviation {inl:.2f} LSB, gain error {gain:.2f}%",
                    fontsize=9)
+    axis.legend(loc="upper left", fontsize=7)
     _note(axis, f"adc_dc at tt, {label}")
     fig.tight_layout()
     fig.savefig(out / "adc_dc_tt.png")
