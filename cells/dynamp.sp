@@ -9,6 +9,13 @@
 * The long tail switch sets the integration current, so that LP and LN fall by
 * only a few hundred mV before LAT rises.
 *
+* XM11 shorts XN to XP while CLKC is low, so that every decision starts from
+* equal drains whatever the one before. Without it the two float between
+* decisions and keep the last decision's imbalance, which moves the next
+* threshold by up to 6.7 mV. Equalising them rather than resetting them to VDD
+* keeps their swing small: a reset to VDD adds about a threshold voltage to it,
+* and the pair hands that charge back to the preamplifier outputs as kickback.
+*
 * XM10 cuts the tail off together with the cascodes. A tail left on after LAT
 * pulls XN, XP and CS to ground, and the pair's channel charge then drags both
 * preamplifier outputs down, the high one by up to 150 mV, which the steered
@@ -36,9 +43,10 @@ XM8   LATB    LAT     VSS     VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p
 XM9   LATB    LAT     VDD     VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2x XM8
 
 * ------------------------------------------------------------------------------
-* Resets
+* Resets and equaliser
 * ------------------------------------------------------------------------------
 XM6   LN      CLKC    VDD     VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; resets LN to within 5% of VDD in 450 ps at ss_hot
 XM7   LP      CLKC    VDD     VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XM6
+XM11  XN      CLKC    XP      VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small, still takes 113 mV of imbalance to 0.3 mV by the next decision at ss_cold
 
 .ends dynamp

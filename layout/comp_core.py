@@ -385,6 +385,18 @@ track(59.0, [(-2.6, 2), (quad_tb.s[1], 1)])
 stack(casc_a.s[0], 60.9)
 stack(casc_b.s[1], 60.9)
 
+# equaliser XM11 between the cascodes, on the axis, in a well of its own whose
+# tap takes VDD from the spine; its CLKC track reaches both CLKC risers, so XN
+# and XP see the same coupling to it
+eq = mos(-0.405, 60.635, 0.5, 0.13, ["XP", "XN"], ["CLKC"], side="top")
+rect(PSD, eq.x0 - 0.3, eq.y0 - 0.3, eq.x1 + 0.3, eq.pad1 + 0.05)
+tap(-0.4, 59.45, 0.4, 59.75, "n")
+rect(NWELL, -0.9, 59.15, 0.9, 61.93)
+track(59.6, [(0.0, 1), (XVDD, 2)])
+m1(casc_b.s[1], 60.78, eq.s[0], 60.99)
+m1(eq.s[1], 60.78, casc_a.s[0], 60.99)
+track(eq.pady, [(-4.45, 2), (padx(eq, 0), 1), (4.45, 2)])
+
 track(casc_b.pady, [(padx(casc_b, 0), 1), (padx(casc_a, 0), 1), (7.1, 2), (8.37, 2)])
 track(tail_s.pady, [(padx(tail_s, 0), 1), (7.1, 2)])
 riser(7.1, tail_s.pady, casc_b.pady)
