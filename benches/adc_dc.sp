@@ -88,22 +88,39 @@ VFIXN inn_fix 0 PWL(0 {vcm-d0/2}
 + {t1+8*step} {vcm-d8/2}   {t1+8*step+edge} {vcm-d9/2}
 + {t1+9*step} {vcm-d9/2}   {t1+9*step+edge} {vcm})
 
-* target codes of conversions 10 to 33, one volt a code: the b8 carries at
-* 255|256 and 767|768 and the b7 carries at 383|384 and 639|640
+* target codes of the carry conversions, one volt a code: the b8 carries at
+* 255|256 and 767|768 and the b7 carries at 383|384 and 639|640. part = -1
+* converts around all four in conversions 10 to 33. part = 0 to 3 converts
+* around one of them in conversions 10 to 15 and ends there, so that a row can
+* split the carries over runs side by side.
+.param part = -1
+.param base = {part<2?253+128*part:381+128*part}
+.param conversions = {part<0?34:16}
 .param t10 = {t1+9*step}
-VCODE code 0 PWL(0 0 {t10} 0
-+ {t10+edge} 253      {t10+step} 253      {t10+step+edge} 254
-+ {t10+2*step} 254    {t10+2*step+edge} 255   {t10+3*step} 255    {t10+3*step+edge} 256
-+ {t10+4*step} 256    {t10+4*step+edge} 257   {t10+5*step} 257    {t10+5*step+edge} 258
-+ {t10+6*step} 258    {t10+6*step+edge} 381   {t10+7*step} 381    {t10+7*step+edge} 382
-+ {t10+8*step} 382    {t10+8*step+edge} 383   {t10+9*step} 383    {t10+9*step+edge} 384
-+ {t10+10*step} 384   {t10+10*step+edge} 385  {t10+11*step} 385   {t10+11*step+edge} 386
-+ {t10+12*step} 386   {t10+12*step+edge} 637  {t10+13*step} 637   {t10+13*step+edge} 638
-+ {t10+14*step} 638   {t10+14*step+edge} 639  {t10+15*step} 639   {t10+15*step+edge} 640
-+ {t10+16*step} 640   {t10+16*step+edge} 641  {t10+17*step} 641   {t10+17*step+edge} 642
-+ {t10+18*step} 642   {t10+18*step+edge} 765  {t10+19*step} 765   {t10+19*step+edge} 766
-+ {t10+20*step} 766   {t10+20*step+edge} 767  {t10+21*step} 767   {t10+21*step+edge} 768
-+ {t10+22*step} 768   {t10+22*step+edge} 769  {t10+23*step} 769   {t10+23*step+edge} 770)
+VCODE code 0 PWL(0 0 {t10} 0 {t10+edge} {part<0?253:base+0}
++ {t10+1*step} {part<0?253:base+0}   {t10+1*step+edge} {part<0?254:base+1}
++ {t10+2*step} {part<0?254:base+1}   {t10+2*step+edge} {part<0?255:base+2}
++ {t10+3*step} {part<0?255:base+2}   {t10+3*step+edge} {part<0?256:base+3}
++ {t10+4*step} {part<0?256:base+3}   {t10+4*step+edge} {part<0?257:base+4}
++ {t10+5*step} {part<0?257:base+4}   {t10+5*step+edge} {part<0?258:base+5}
++ {t10+6*step} {part<0?258:base+5}   {t10+6*step+edge} 381
++ {t10+7*step} 381   {t10+7*step+edge} 382
++ {t10+8*step} 382   {t10+8*step+edge} 383
++ {t10+9*step} 383   {t10+9*step+edge} 384
++ {t10+10*step} 384   {t10+10*step+edge} 385
++ {t10+11*step} 385   {t10+11*step+edge} 386
++ {t10+12*step} 386   {t10+12*step+edge} 637
++ {t10+13*step} 637   {t10+13*step+edge} 638
++ {t10+14*step} 638   {t10+14*step+edge} 639
++ {t10+15*step} 639   {t10+15*step+edge} 640
++ {t10+16*step} 640   {t10+16*step+edge} 641
++ {t10+17*step} 641   {t10+17*step+edge} 642
++ {t10+18*step} 642   {t10+18*step+edge} 765
++ {t10+19*step} 765   {t10+19*step+edge} 766
++ {t10+20*step} 766   {t10+20*step+edge} 767
++ {t10+21*step} 767   {t10+21*step+edge} 768
++ {t10+22*step} 768   {t10+22*step+edge} 769
++ {t10+23*step} 769   {t10+23*step+edge} 770)
 VWIN win 0 PWL(0 0 {t10} 0 {t10+edge} 1)
 
 * the carry levels, VB + VA k, in series with the fixed ones: the gains are
@@ -139,14 +156,15 @@ XSAR clk rst_n en comp_p comp_n sample sample_b clkc
 
 .ic v(xadc.topp)={vcm} v(xadc.topn)={vcm} v(comp_p)=0 v(comp_n)={vdd}
 
-* 34 conversions: the first after reset is discarded by the post script.
+* 34 conversions, or 16 with one carry: the first after reset is discarded by
+* the post script.
 * The step is bounded at 200 ps rather than at the print step, which ngspice
 * would otherwise take as the largest step. At 250 ps the run stopped at
 * ff_hot with "timestep too small" (doc/notes/adc_dc_step_ff_hot.md). xtrtol
 * keeps the truncation tolerance at its default of 7, which ngspice otherwise
 * lowers to 1 for the co-simulation's XSPICE devices (doc/notes/adc_dc_trtol.md).
 
-.tran 100p {2*period+34*step+period} 0 200p
+.tran 100p {2*period+conversions*step+period} 0 200p
 
 * the pause lies after conversion 8's code is out and before conversion 10's
 * level is applied

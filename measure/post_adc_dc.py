@@ -2,8 +2,9 @@
 # post_adc_dc.py    endpoint linearity of the held-input conversions
 # ==============================================================================
 """Conversions 1 to 9 of benches/adc_dc.sp sit at fixed levels, 9 at the level
-of 1, and 10 to 33 at the six codes around each b8 and b7 carry, placed by the
-run itself where the line through conversions 1 and 8 gives each code. The
+of 1, and 10 to 33 at the six codes around each b8 and b7 carry (10 to 15
+around one carry in a run with a part), placed by the run itself where the
+line through conversions 1 and 8 gives each code. The
 endpoint line of all 33 is the line through the first lowest and the highest
 input, which are conversions 1 and 8, so a carry input that landed where it
 was meant to lies on that line at its target code. One that did not means the
@@ -18,15 +19,35 @@ import numpy as np
 from measure import MeasureError, adc_record, converter
 
 FIXED = 9
-CARRY_CODES = [code for carry in (256, 384, 640, 768) for code in range(carry - 3, carry + 3)]
+CARRIES = (256, 384, 640, 768)
+CARRY_CODES = [code for carry in CARRIES for code in range(carry - 3, carry + 3)]
 CONVERSIONS = FIXED + len(CARRY_CODES)
 PLACEMENT_LSB = 0.05
 
 
-def check_placement(codes, deviations):
+def carry_codes(part):
+    """Target codes of the run: all four carries without a part, else part's one.
+
+    part is signoff's SIGNOFF_PART as text, or None when the run has none.
+    """
+    if part is None:
+        return CARRY_CODES
+    try:
+        value = float(part)
+    except ValueError:
+        raise MeasureError(f"part {part!r} is not a number") from None
+    if value == -1:
+        return CARRY_CODES
+    if not value.is_integer() or not 0 <= value < len(CARRIES):
+        raise MeasureError(f"part {part!r} is not -1 or one of 0 to {len(CARRIES) - 1}")
+    carry = CARRIES[int(value)]
+    return list(range(carry - 3, carry + 3))
+
+
+def check_placement(codes, deviations, targets):
     """Fails unless each carry input lies on the endpoint line at its target code."""
     lines = np.asarray(codes[FIXED:], dtype=float) - np.asarray(deviations[FIXED:])
-    misplaced = [(target, line) for target, line in zip(CARRY_CODES, lines)
+    misplaced = [(target, line) for target, line in zip(targets, lines)
                  if abs(line - target) > PLACEMENT_LSB]
     if misplaced:
         target, line = misplaced[0]
@@ -34,32 +55,32 @@ def check_placement(codes, deviations):
                            f"the first at {line:.2f} for code {target}")
 
 
-def missing_codes(codes):
+def missing_codes(codes, targets):
     """Target codes of the carry inputs that no carry conversion gave."""
     given = set(codes)
-    return [target for target in CARRY_CODES if target not in given]
+    return [target for target in targets if target not in given]
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        results = adc_record.kept_conversions(folder, "adc_dc.dat", CONVERSIONS)
+        targets = carry_codes(os.environ.get("SIGNOFF_PART"))
+        results = adc_record.kept_conversions(folder, "adc_dc.dat", FIXED + len(targets))
         inputs = [vdiff for _, vdiff, _ in results]
         codes = [code for _, _, code in results]
         inl, gain, deviations = converter.endpoint_line(inputs, codes)
-        check_placement(codes, deviations)
+        check_placement(codes, deviations, targets)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"post_adc_dc: {error}", file=sys.stderr)
         return 1
 
-    targets = [None] * FIXED + CARRY_CODES
-    for (instant, vdiff, code), deviation, target in zip(results, deviations, targets):
+    for (instant, vdiff, code), deviation, target in zip(results, deviations, [None] * FIXED + targets):
         placed = f"  target {target:4d}" if target is not None else ""
         print(f"conversion at {instant * 1e9:8.2f} ns  vdiff {vdiff * 1e3:8.2f} mV  "
               f"code {code:4d}  ideal {converter.ideal_code(vdiff):4d}  "
               f"deviation {deviation:+.2f} LSB{placed}")
     carry = float(np.max(np.abs(deviations[FIXED:])))
-    missing = missing_codes(codes[FIXED:])
+    missing = missing_codes(codes[FIXED:], targets)
     print(f"codes at the carries that no conversion gave: {missing if missing else 'none'}")
     print(f"carry_inl_lsb = {carry:.4f}")
     print(f"inl_lsb = {inl:.4f}")

@@ -20,10 +20,11 @@ def _figures(text):
     return figures
 
 
-def _dc_case(tmp_path, monkeypatch, gain=1.0, shift=None, volts_a_code=None):
+def _dc_case(tmp_path, monkeypatch, gain=1.0, shift=None, volts_a_code=None, part=None):
     """adc_dc's record for a converter of the given gain. The carry inputs are
     placed as the deck places them, on the line through conversions 1 and 8;
-    shift maps a target code to the code that the converter gives instead."""
+    shift maps a target code to the code that the converter gives instead.
+    With a part, the run converts around that one carry."""
     def convert(v):
         return int(min(1023, max(0, np.floor(v * gain / converter.LSB_V) + 512)))
     codes = [convert(v) for v in FIXED_INPUTS]
@@ -32,13 +33,16 @@ def _dc_case(tmp_path, monkeypatch, gain=1.0, shift=None, volts_a_code=None):
     if volts_a_code is not None:
         step = volts_a_code
     zero = FIXED_INPUTS[1] - lo * step
-    carry_inputs = [zero + step * target for target in post_adc_dc.CARRY_CODES]
+    targets = post_adc_dc.carry_codes(None if part is None else str(part))
+    carry_inputs = [zero + step * target for target in targets]
     carry_codes = [convert(v) for v in carry_inputs]
     if shift:
         carry_codes = [shift.get(code, code) for code in carry_codes]
     _write_record(tmp_path / "adc_dc.dat", codes + carry_codes, FIXED_INPUTS + carry_inputs)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    if part is not None:
+        monkeypatch.setenv("SIGNOFF_PART", str(part))
     return codes + carry_codes
 
 
@@ -46,6 +50,38 @@ def test_post_adc_dc_carry_codes_lie_around_b8_and_b7_carries():
     assert post_adc_dc.CARRY_CODES[:6] == [253, 254, 255, 256, 257, 258]
     assert post_adc_dc.CARRY_CODES[-6:] == [765, 766, 767, 768, 769, 770]
     assert len(post_adc_dc.CARRY_CODES) == 24
+
+
+def test_post_adc_dc_carry_codes_of_each_part():
+    assert post_adc_dc.carry_codes(None) == post_adc_dc.CARRY_CODES
+    assert post_adc_dc.carry_codes("-1") == post_adc_dc.CARRY_CODES
+    assert post_adc_dc.carry_codes("0") == [253, 254, 255, 256, 257, 258]
+    assert post_adc_dc.carry_codes("1.0") == [381, 382, 383, 384, 385, 386]
+    assert post_adc_dc.carry_codes("2") == [637, 638, 639, 640, 641, 642]
+    assert post_adc_dc.carry_codes("3") == [765, 766, 767, 768, 769, 770]
+    for bad in ("4", "1.5", "-2", "b8", ""):
+        with pytest.raises(post_adc_dc.MeasureError):
+            post_adc_dc.carry_codes(bad)
+
+
+def test_post_adc_dc_part_sees_its_own_carry(tmp_path, monkeypatch, capsys):
+    # part 3 converts 765 to 770 only; the pull at 767/768 shows, a shift
+    # elsewhere cannot
+    _dc_case(tmp_path, monkeypatch, part=3, shift={766: 768, 767: 768, 256: 255})
+    assert post_adc_dc.main() == 0
+    out = capsys.readouterr().out
+    figures = _figures(out)
+    assert figures["carry_inl_lsb"] == pytest.approx(2.0, abs=0.05)
+    assert "no conversion gave: [766, 767]" in out
+    assert out.count("target") == 6
+
+
+def test_post_adc_dc_part_refuses_a_whole_record_cut_short(tmp_path, monkeypatch, capsys):
+    # a part's record read as a run of all four carries has too few conversions
+    _dc_case(tmp_path, monkeypatch, part=0)
+    monkeypatch.delenv("SIGNOFF_PART")
+    assert post_adc_dc.main() == 1
+    assert "inl_lsb" not in capsys.readouterr().out
 
 
 def test_post_adc_dc_ideal_codes(tmp_path, monkeypatch, capsys):
