@@ -84,9 +84,11 @@ signoff: build
 # Whole converter at tt
 # ------------------------------------------------------------------------------
 
+# signoff sim runs a bench at the values of every row's at = {...} as well, so
+# the supply and part are given: one run at 1.2 V with all four carries.
 converter: build
-	signoff sim $(CONFIG) adc_dc --corner tt
-	@cat build/signoff/nevo_latch.sim.adc_dc/spec/adc_dc/tt/post.log
+	signoff sim $(CONFIG) adc_dc --corner tt --at vdd=1.2 --at part=-1
+	@cat build/signoff/nevo_latch.sim.adc_dc/spec/adc_dc/tt_part_-1.0_vdd_1.2/post.log
 
 sine: build
 	signoff sim $(CONFIG) adc_sine --corner tt

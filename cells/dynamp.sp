@@ -47,6 +47,6 @@ XM9   LATB    LAT     VDD     VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p
 * ------------------------------------------------------------------------------
 XM6   LN      CLKC    VDD     VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; resets LN to within 5% of VDD in 450 ps at ss_hot
 XM7   LP      CLKC    VDD     VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XM6
-XM11  XN      CLKC    XP      VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small, still takes 113 mV of imbalance to 0.3 mV by the next decision at ss_cold
+XM11  XN      CLKC    XP      VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small; at ss_cold, where XN and XP sit lowest, takes 112 mV to 7 mV by the next decision (extracted)
 
 .ends dynamp

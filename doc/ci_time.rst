@@ -415,3 +415,43 @@ run.
 ``.ci/run`` was run once more in the same way on commit 8eff2d4, which changes
 documents and signoff/pending only. It printed ``ci wall time: 1100 s on 8
 cores`` and a spec/values.csv equal to that of 540be03.
+
+10 Run with the carry conversions
+=================================
+
+adc_dc now converts 34 times, the eight held levels, a repeat of the lowest
+and the six codes around each b8 and b7 carry, and conversion_inl_ff_low runs
+it at ff, 1.08 V, 105 C as well (doc/notes/comp_memory.md). ``.ci/run`` of
+commit 90bfd59 ran on a clean clone with an empty HOME on 8 cores and printed
+``ci wall time: 1718 s on 8 cores``, 28.6 minutes. Its sign-off ended SIGNOFF
+PASS for signoff/comp_core.toml and SIGNOFF OPEN for signoff/nevo_latch.toml,
+whose only failed item is logic_power, which stands in signoff/pending. The
+times below were read from its run folders as in section 7.
+
+==============  =====  =============  ================
+Bench           Runs   Time, min      Longest run, min
+==============  =====  =============  ================
+adc_dc          4      61.6           16.3
+adc_dc, parts   4      27.9           7.0
+model           24     30.1           1.6
+comp_offset     60     14.1           0.3
+adc_power       1      12.9           12.9
+comp_kick       4      9.6            2.5
+dac_step        4      4.8            2.3
+adc_sine        1      4.1            4.1
+comp_tdec       4      1.6            0.4
+boot_stress     4      1.4            0.4
+logic_idle      1      1.3            1.3
+fe_linearity    4      1.1            0.3
+other benches   15     0.4            0.1
+Total           130    170.9
+==============  =====  =============  ================
+
+The simulations took 23.8 minutes from the first start to the last end. signoff
+hands out the runs of the locked rows first, so the four runs of
+conversion_inl_ff_low, one carry each ("parts"), started 16.8 minutes in,
+once the locked adc_dc runs were nearly done, and took 7.0 minutes side by
+side. The ``.ci/run`` of commit a172506, where that row was one run of all
+four carries, printed 2483 s: that run started about 19 minutes in, after the
+locked adc_dc runs, and ran nearly alone for most of the rest. The longest single run is adc_dc at 16.3 minutes,
+against the 30-minute limit of one run.

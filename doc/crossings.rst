@@ -50,22 +50,21 @@ Bootstrap device voltage, V (boot_stress)  <= 1.65  1.586    1.400    1.531    1
 The benches that hold the comparator were run again on the cells as they
 stand, the comparator core extracted from layout/comp_core.py. Each case's
 benches ran in one ``signoff sim tools/crossings.toml comp_tdec comp_kick
-preamp_op OPTIONS`` and one ``signoff sim tools/crossings.toml dac_step
-OPTIONS``, the commands of ``make crossings``, on the cells and benches of
-commit 540be03. preamp_op simulates the preamplifier and the dynamic amplifier
-as schematics. A missed row is marked "missed".
+preamp_op dac_step OPTIONS``, the benches of ``make crossings``, on the cells
+and benches of commit a172506. preamp_op simulates the preamplifier and the
+dynamic amplifier as schematics. A missed row is marked "missed".
 
 ===========================================  =======  =======  ============  ============  =======  =======
 Figure (bench)                               Limit    ss_cold  ff_low        ff_cold       ss_bcs   ff_wcs
 ===========================================  =======  =======  ============  ============  =======  =======
-Step residue at CLKC, LSB (dac_step)         <= 0.25  0.025    0.065         0.009         0.021    0.013
-Decision time at 1 mV, ns (comp_tdec)        <= 1.8   1.246    0.635         0.387         1.239    0.438
-Kickback, mV (comp_kick)                     <= 0.4   0.261    0.241         0.356         0.311    0.253
-Top-plate settling, mV (comp_kick)           .        0.211    1.283         0.092         0.171    0.583
+Step residue at CLKC, LSB (dac_step)         <= 0.25  0.026    0.065         0.011         0.021    0.015
+Decision time at 1 mV, ns (comp_tdec)        <= 1.8   1.202    0.645         0.389         1.202    0.445
+Kickback, mV (comp_kick)                     <= 0.4   0.271    0.209         0.327         0.322    0.241
+Top-plate settling, mV (comp_kick)           .        0.214    1.278         0.091         0.174    0.577
 Preamplifier gain (preamp_op)                4 to 6   5.28     4.09          6.17 missed   5.14     4.57
 Preamplifier tail, uA (preamp_op)            <= 100   38.5     79.2          63.4          48.8     67.6
 Preamplifier output common mode, V           >= 0.73  0.853    0.690 missed  1.013         0.843    0.914
-Preamplifier time constant, ns (preamp_op)   <= 0.3   0.228    0.154         0.181         0.186    0.193
+Preamplifier time constant, ns (preamp_op)   <= 0.3   0.236    0.160         0.187         0.193    0.200
 ===========================================  =======  =======  ============  ============  =======  =======
 
 The top-plate settling is comp_kick's settle_mv, the preamplifier settling
@@ -99,8 +98,15 @@ gain at ss_hot from 4.12 to about 3.7, below its row, so the fix needs a tail
 that rises less at ff and 105 C or a wider input pair, and with it new figures
 for offset, top-plate parasitics and kickback.
 
-Every other block meets every row in every case, so no crossing row was added
-to signoff/nevo_latch.toml and signoff/crossings.toml is not needed.
+Every other block meets every row in every case. One case is also kept as a
+row that CI runs: conversion_inl_ff_low in signoff/nevo_latch.toml holds
+adc_dc's largest deviation from the endpoint line, over its held inputs and
+the six codes around each b8 and b7 carry, to 2 LSB at ff_low, where a
+comparator whose threshold followed its previous decision missed codes
+(doc/notes/comp_memory.md). Each of its four runs converts the held inputs
+and the codes around one carry, and in the CI run of commit 90bfd59 every
+carry input gave its own code and the largest deviation was 0.384 LSB in each,
+from the held inputs.
 
 4 Remarks
 =========

@@ -15,7 +15,9 @@ amplifier follows Section VI.B and Fig. 17 of "A 14-bit 250 MS/s pipelined ADC
 in 180 nm CMOS with a parasitic-optimised bootstrapped SHA and low-cost
 foreground calibration": small cascodes between its input pair and the latch
 nodes are cut off once the latch fires, together with its tail, and a PMOS
-pull-up holds the latch's common source high during reset. A constant-gm bias feeds the preamplifier,
+pull-up holds the latch's common source high during reset. A PMOS between the
+dynamic amplifier's pair drains shorts them during reset, so every decision
+starts from the same state whatever the one before. A constant-gm bias feeds the preamplifier,
 and synchronous SAR logic runs each conversion from the 130 MHz clock.
 
 Every figure in this datasheet names the run that made it and says whether it
@@ -119,7 +121,7 @@ released, and discard the first conversion.
 ----------------------------
 
 The table below gives each figure at every corner simulated, from the
-``.ci/run`` of commit 540be03 on a clean clone (``signoff run
+``.ci/run`` of commit 90bfd59 on a clean clone (``signoff run
 signoff/nevo_latch.toml``, spec/values.csv of that run). The last column says
 which netlist carries the comparator core ("none" for a bench without it).
 signoff's report labels every row of this configuration "schematic", but each
@@ -131,24 +133,24 @@ offset_sigma at the two slow corners.
 =======================================  ==========  ========  ========  ========  ========  ==========
 Figure (bench)                           Limit       tt        ss_cold   ss_hot    ff_hot    Core
 =======================================  ==========  ========  ========  ========  ========  ==========
-Decision time at 1 mV, ns (comp_tdec)    <= 1.8      0.616     1.246     1.060     0.439     extracted
-Kickback, mV (comp_kick)                 <= 0.4      0.241     0.261     0.233     0.284     extracted
+Decision time at 1 mV, ns (comp_tdec)    <= 1.8      0.617     1.202     1.058     0.448     extracted
+Kickback, mV (comp_kick)                 <= 0.4      0.224     0.271     0.209     0.271     extracted
 Noise, mV rms, .noise estimate           <= 0.5      0.217     0.174     0.272     0.280     schematic
-Offset sigma of 30 samples, mV           <= 4        .         2.22      3.07      .         extracted
-INL from endpoint line, LSB (adc_dc)     <= 2        0.392     0.419     0.419     0.867     extracted
-Gain error, % (adc_dc)                   -5 to 5     2.32      2.11      2.11      2.65      extracted
+Offset sigma of 30 samples, mV           <= 4        .         2.56      3.69      .         extracted
+INL from endpoint line, LSB (adc_dc)     <= 2        0.392     0.419     0.419     0.384     extracted
+Gain error, % (adc_dc)                   -5 to 5     2.32      2.11      2.11      2.54      extracted
 Sine fit error, LSB (adc_sine)           <= 3        0.428     .         .         .         extracted
-Power, mW (adc_power)                    <= 0.5      0.298     .         .         .         extracted
+Power, mW (adc_power)                    <= 0.5      0.299     .         .         .         extracted
 Bias start-up time, us (bias_start)      <= 2        0.140     0.330     0.129     0.055     none
 Bias reference, uA (bias_start)          >= 5        10.16     7.14      9.46      14.28     none
-Front-end residue, LSB (fe_linearity)    <= 0.25     0.041     0.027     0.026     0.062     extracted
+Front-end residue, LSB (fe_linearity)    <= 0.25     0.042     0.026     0.027     0.066     extracted
 Top-plate parasitics, % of array         <= 3        2.43      2.22      2.23      2.69      extracted
-Step residue at CLKC, LSB (dac_step)     <= 0.25     0.017     0.025     0.008     0.014     extracted
+Step residue at CLKC, LSB (dac_step)     <= 0.25     0.018     0.026     0.009     0.015     extracted
 Bootstrap device voltage, V              <= 1.65     1.530     1.586     1.514     1.523     none
 Preamplifier gain (preamp_op)            4 to 6      5.06      5.28      4.12      4.44      schematic
 Preamplifier tail, uA                    <= 100      58.5      38.5      54.1      85.3      schematic
 Preamplifier output common mode, V       >= 0.73     0.882     0.853     0.752     0.901     schematic
-Preamplifier time constant, ns           <= 0.3      0.196     0.228     0.211     0.158     schematic
+Preamplifier time constant, ns           <= 0.3      0.203     0.236     0.218     0.164     schematic
 =======================================  ==========  ========  ========  ========  ========  ==========
 
 comp_noise and preamp_op instantiate the preamplifier and the dynamic
@@ -156,22 +158,28 @@ amplifier directly, so they simulate the schematic of those cells, as the
 noise row allows. The kickback is the largest over inputs of +-1, +-10 and
 +-100 mV and +-0.78 V, taken against an equal front end whose comparator does
 not evaluate. It is largest at +-0.78 V at three corners and at +-100 mV at
-ff_hot, and at +-1 mV it is 0.007 to 0.011 mV. At +-0.78 V the preamplifier
+ff_hot, and at +-1 mV it is 0.008 to 0.013 mV. At +-0.78 V the preamplifier
 is still settling from its turn-on at the sampling instant when b9 is
 decided, and its steered input device moves the top plates by 0.72, 0.21,
-1.85 and 0.53 mV (tt, ss_cold, ss_hot, ff_hot) over the same window with or
+1.86 and 0.52 mV (tt, ss_cold, ss_hot, ff_hot) over the same window with or
 without a decision. That settling is not kickback, no row bounds it, and the
-converter benches carry it (doc/notes/comp_kick_full_scale.md). At ff_hot
-the end codes are 39 and 985, against 40 and 983 at tt, and the six inner
-codes equal tt's but one (849 against 848 at +514 mV), so its endpoint line
-lies up to 0.87 LSB from the inner codes. The gain error of about 2% comes from the top-plate
+converter benches carry it (doc/notes/comp_kick_full_scale.md).
+
+adc_dc converts eight levels over the range, a repeat of the lowest after the
+full-scale step, and the six codes around each b8 and b7 carry (253 to 258,
+381 to 386, 637 to 642 and 765 to 770), which the run places on the line
+through its own end points, where a comparator whose threshold follows its
+previous decision would miss codes first. Every carry input gave its own code
+at every corner, and at ff, 1.08 V, 105 C (conversion_inl_ff_low, 0.384 LSB),
+so the INL above comes from the eight levels, and no code is missing at the
+major carries. The gain error of about 2% comes from the top-plate
 capacitance present at the sampling instant (2.2 to 2.7% of the array), which
 shrinks the DAC's reach. The sine fit error of adc_sine moves between 0.2 and
 1.6 LSB with the integration error of its reltol of 1e-3 in the last bit's
 decision (doc/notes/adc_sine_last_bit.md); the row's limit is 3 LSB.
 
-The extracted core decides 28 to 31% more slowly than its schematic, and at
-ss_cold it takes 1.246 ns against the 1.0 ns target of the bit-cycle budget,
+The extracted core decides 25 to 31% more slowly than its schematic, and at
+ss_cold it takes 1.202 ns against the 1.0 ns target of the bit-cycle budget,
 within the 1.8 ns limit. doc/comp_core_extracted.rst compares the two netlists
 row by row.
 
@@ -191,10 +199,10 @@ below gives the figures by corner.
 Corner     SNDR, dB,    SNDR, dB,         1 mV on the   Agreement at  Tracking,     Carry DNL of
            no mismatch  5 samples         core, ns      1 mV, %       dBc           samples, LSB
 =========  ===========  ================  ============  ============  ============  ==============
-tt         60.04        59.62 to 59.99    0.620         1.07          -103.2        0.09 to 0.18
-ss_cold    60.25        59.38 to 60.19    1.249         4.88          -91.7         0.09 to 0.18
-ss_hot     59.70        59.30 to 59.60    1.062         0.62          -95.4         0.09 to 0.18
-ff_hot     59.63        59.29 to 59.47    0.438         0.47          -87.9         0.09 to 0.18
+tt         60.06        59.64 to 60.08    0.620         1.07          -103.2        0.10 to 0.18
+ss_cold    60.26        59.19 to 60.25    1.217         2.21          -91.7         0.10 to 0.18
+ss_hot     59.73        59.34 to 59.61    1.060         0.82          -95.4         0.10 to 0.18
+ff_hot     59.53        59.05 to 59.74    0.445         0.17          -87.9         0.10 to 0.18
 =========  ===========  ================  ============  ============  ============  ==============
 
 The limits are 56 dB for sndr (58 dB for sndr_stretch), 15% for
@@ -204,16 +212,16 @@ tracking column is the run without mismatch, and the mismatch samples range
 from -84.7 to -106.3 dBc.
 
 sndr_stretch (at least 58 dB) is met at every corner and sample, and the
-worst SNDR is 59.29 dB, at ff_hot in sample 5. model_agreement compares the
+worst SNDR is 59.05 dB, at ff_hot in sample 5. model_agreement compares the
 model's decision time at +1 mV and -1 mV, which its fit never uses, with the
 extracted core simulated in the same run.
 
 A record of 32 samples (15 cycles, 4.6875 MHz, -1 dBFS) was converted on
 transistors at tt with the logic co-simulated in Icarus (``make record`` on a
-tree whose RTL, cells and record deck equal those of commit 540be03,
-comparator core extracted). It gave an SNDR of 61.85 dB, an SNR of 64.42 dB,
-a THD of -65.35 dBc and an SFDR of 68.10 dBc. The model gives 61.75 dB for
-the same 32 inputs at tt (CI run), and 61.85 dB without the comparator and
+tree whose RTL, cells and record deck equal those of commit 90bfd59,
+comparator core extracted). It gave an SNDR of 61.76 dB, an SNR of 63.71 dB,
+a THD of -66.16 dBc and an SFDR of 68.18 dBc. The model gives 60.74 dB for
+the same 32 inputs at tt (CI run), and 62.11 dB without the comparator and
 sampling noise, which a transient simulation does not carry. An ideal
 quantiser gives 61.77 dB for those 32 inputs, so a record this short
 resolves the SNDR only to a few dB.
@@ -224,23 +232,23 @@ resolves the SNDR only to a few dB.
 The power row is measured by adc_power at tt, 1.2 V and 10 MS/s, with the
 comparator core extracted and the logic as its routed block on kit-cell
 transistors with each net's SPEF capacitance, over two whole conversions
-(CI run 540be03). The table below gives the supplies and references apart.
+(CI run 90bfd59). The table below gives the supplies and references apart.
 
 ==========================================  ==========  ==========
 Part                                        uW          Budget, uW
 ==========================================  ==========  ==========
-VDD: bias, comparator, switch drivers       126.0       130
+VDD: bias, comparator, switch drivers       126.3       130
 VREFP and VREFN: DAC inverters and charge   12.3        15
-Logic supply, with its kit output buffers   159.3       100
-Total                                       297.6       500 (row limit)
+Logic supply, with its kit output buffers   159.8       100
+Total                                       298.5       500 (row limit)
 ==========================================  ==========  ==========
 
 The logic is above its share of the budget after three recorded attempts on
 the routed block (doc/attempts/, doc/notes/sar_logic_power.md, section 8),
 which took it from 192 to 160 uW. Its flip-flops, clock gates and clock
 drivers alone take about 97 uW. The Walden figure of merit P / (2^ENOB fs),
-with the model's worst SNDR of 59.29 dB (9.56 effective bits) and the power
-above, is 40 fJ per conversion step.
+with the model's worst SNDR of 59.05 dB (9.52 effective bits) and the power
+above, is 41 fJ per conversion step.
 
 5.4 Logic timing
 ----------------
@@ -275,18 +283,20 @@ temperature and passive corners that the ranges allow. doc/crossings.rst gives
 the figures. The preamplifier misses its output common mode (0.690 V) at ff,
 1.08 V and 105 C and its gain (6.17) at ff, 1.32 V and -40 C, and both stand
 as open items. The comparator meets its rows in every case, with a kickback of
-at most 0.356 mV (ff, 1.32 V, -40 C).
+at most 0.327 mV (ff, 1.32 V, -40 C). The converter's held inputs and carry
+codes are also a row at ff, 1.08 V and 105 C, which CI runs
+(conversion_inl_ff_low, 0.384 LSB in the run of section 5.1).
 
 6 Layout
 ========
 
 The comparator core is drawn by layout/comp_core.py (gdstk) from the kit's
 layer rules. It measures 35.0 um by 71.7 um, 2504.5 um2 by the LVS figure,
-passes the kit's KLayout DRC and matches its schematic in LVS (67 devices,
+passes the kit's KLayout DRC and matches its schematic in LVS (68 devices,
 35 nets), in ``signoff run signoff/comp_core.toml``. The preamplifier pair is
 one diffusion of dummy A A B B B B A A dummy, the rppd loads stand side by side
 between dummy strips, the dynamic amplifier's pair is a cross quad with its
-cascodes above it, and the latch and SR latch are mirrored about the vertical
+cascodes above it and the equaliser of its drains between them, and the latch and SR latch are mirrored about the vertical
 axis. doc/notes/comp_core_layout.md describes the placement.
 
 .. figure:: img/comp_core_layout.png
@@ -314,28 +324,29 @@ that they name.
 
    Decision time against input: points from the extracted core, lines from the
    model's fit, one run without mismatch at each corner (model bench, CI run
-   of commit 540be03). The fit never uses the 1 mV points.
+   of commit 90bfd59). The fit never uses the 1 mV points.
 
 .. figure:: img/model_spectrum.png
 
    The model's output spectrum of the run with the lowest SNDR (CI run of
-   commit 540be03), 4096 samples, no window.
+   commit 90bfd59), 4096 samples, no window.
 
 .. figure:: img/model_sndr.png
 
    SNDR of each mismatch sample at each corner (model, CI run of commit
-   540be03).
+   90bfd59).
 
 .. figure:: img/adc_dc_tt.png
 
-   Deviation of each held-input code from the endpoint line (adc_dc at tt,
-   comparator core extracted, CI run of commit 540be03).
+   Deviation of each held-input code from the endpoint line, the levels over
+   the range and the six codes around each b8 and b7 carry, against the code
+   given (adc_dc at tt, comparator core extracted, CI run of commit 90bfd59).
 
 .. figure:: img/adc_sine_tt.png
 
    Codes of the seven kept samples of the 4.29 MHz sine and their fitted sine
    (adc_sine at tt, comparator core extracted, logic co-simulated, CI run of
-   commit 540be03).
+   commit 90bfd59).
 
 .. figure:: img/gmid_nmos_tt.png
 
@@ -351,9 +362,9 @@ Each stands in signoff/pending with its reason.
 ======================  ==========================================================
 Item                    State
 ======================  ==========================================================
-logic power             0.159 mW against a 0.1 mW share of the power budget,
+logic power             0.160 mW against a 0.1 mW share of the power budget,
                         after three recorded attempts; the power row itself is
-                        met at 0.298 mW
+                        met at 0.299 mW
 preamplifier crossings  output common mode 0.690 V at ff, 1.08 V, 105 C (at least
                         0.73 V) and gain 6.17 at ff, 1.32 V, -40 C (at most 6),
                         schematic, outside CI, no repair attempted yet

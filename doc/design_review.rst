@@ -195,7 +195,7 @@ with the run that shows it fixed, or the reason that it is still open.
        common-source strips outermost, and the dummies have drain, gate and
        source on the common source. The dynamic amplifier's pair is a cross
        quad of separate diffusions, with the cascodes in a row above it.
-     - signoff/comp_core.toml (drc, lvs: 67 devices, the dummies dropped),
+     - signoff/comp_core.toml (drc, lvs: 68 devices, the dummies dropped),
        decision time on the extracted core at every corner
    * - 15
      - Two crossings could not be kept as rows as planned: ``at`` reaches
@@ -231,3 +231,9 @@ repair and the bench that covers each.
      - high
      - Tail cut with the cascodes, clamps from VDD, pair halved.
      - comp_kick, +-1 mV to +-0.78 V
+   * - 16
+     - XN and XP floated between decisions: codes 3 LSB off at b8 carries
+       (ss_hot; ff, 1.08 V, 105 C).
+     - high
+     - PMOS equaliser across XN and XP while CLKC is low.
+     - adc_dc carry codes, conversion_inl_ff_low

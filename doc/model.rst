@@ -37,8 +37,12 @@ benches/model_track.sp     harmonics of the top plates while both switches
 2.1 Comparator
 --------------
 
-Decision time against the input v, less the offset, follows the latch's
-regeneration from an imbalance that saturates for large inputs:
+Every decision has the same threshold, the offset: the dynamic amplifier's
+pair drains are shorted together during reset (cells/dynamp.sp), so a decision
+leaves nothing on them for the next one, and adc_dc's conversions around the
+b8 and b7 carries hold this on transistors. Decision time against the input v,
+less the offset, follows the latch's regeneration from an imbalance that
+saturates for large inputs:
 
     t(v) = t0 + tau ln(1 + vsat / |v|) + skew sign(v)
 
@@ -88,7 +92,7 @@ noise, from seeded generators (the seed is the corner's name and the sample).
 3 Run time
 ==========
 
-One run took 89 to 164 CPU-seconds in the CI run of section 4, 45
+One run took 67 to 88 CPU-seconds in the CI run of section 4, 29
 CPU-minutes for its 24 runs, within the 3 CPU-minutes a run that finding 12
 of the design review set (the ``model run`` line of each run's command.log,
 CPU time of the run and its ngspice processes). In one run at tt outside
@@ -98,17 +102,17 @@ and model_dac about 45 s.
 4 Results
 =========
 
-The table below gives the model's figures in the CI run of commit 60a2861, one
+The table below gives the model's figures in the CI run of commit 90bfd59, one
 run without mismatch and five mismatch samples at each corner.
 
 =========  ===========  ================  ============  ============  ============  ==============
 Corner     SNDR, dB,    SNDR, dB,         1 mV on the   Agreement at  Tracking,     Carry DNL of
            no mismatch  5 samples         core, ns      1 mV, %       dBc           samples, LSB
 =========  ===========  ================  ============  ============  ============  ==============
-tt         60.26        59.96 to 60.21    0.618         1.74          -103.2        0.10 to 0.16
-ss_cold    60.50        59.55 to 60.29    1.256         5.77          -91.7         0.10 to 0.16
-ss_hot     60.00        59.65 to 59.80    1.059         1.48          -95.4         0.10 to 0.16
-ff_hot     60.03        59.65 to 59.86    0.444         0.80          -87.9         0.10 to 0.16
+tt         60.06        59.64 to 60.08    0.620         1.07          -103.2        0.10 to 0.18
+ss_cold    60.26        59.19 to 60.25    1.217         2.21          -91.7         0.10 to 0.18
+ss_hot     59.73        59.34 to 59.61    1.060         0.82          -95.4         0.10 to 0.18
+ff_hot     59.53        59.05 to 59.74    0.445         0.17          -87.9         0.10 to 0.18
 =========  ===========  ================  ============  ============  ============  ==============
 
 The limits are 56 dB for sndr (58 dB for sndr_stretch), 15% for
@@ -117,12 +121,12 @@ the two 1 mV decisions of the extracted core in the model's own deck. The
 tracking column is the run without mismatch, and the mismatch samples range
 from -84.7 to -106.3 dBc.
 
-The agreement at 1 mV is within 5.8% at every corner. The tracking
+The agreement at 1 mV is within 2.3% at every corner. The tracking
 distortion is at most -84.7 dBc, well within the -70 dBc budget, and the
 worst differential nonlinearity of the arrays at the major carries is
-0.16 LSB. Quantisation alone gives 60.96 dB for this record
+0.18 LSB. Quantisation alone gives 60.96 dB for this record
 (measure/spectrum.py's test of an ideal quantiser), so the comparator noise
-(0.16 to 0.25 mV rms) and the arrays' mismatch take 0.7 to 1.4 dB.
+(0.17 to 0.28 mV rms) and the arrays' mismatch take 0.7 to 1.9 dB.
 
 5 Planted fault
 ===============

@@ -12,7 +12,7 @@ Operation follows the CLKC cycle, as listed below.
 
 | Phase | Condition | Action |
 |---|---|---|
-| Reset | CLKC low | PMOS resets hold LP and LN at VDD, the cascodes are on, the latch common source is at VDD, and the SR latch holds the last decision |
+| Reset | CLKC low | PMOS resets hold LP and LN at VDD, the equaliser XM11 shorts XN to XP, the cascodes are on, the latch common source is at VDD, and the SR latch holds the last decision |
 | Integration | CLKC high, LAT low | the long tail switch XM5 (0.5 um / 1 um) draws about 50 uA at tt, and LP and LN fall at rates set by the preamplified input |
 | Regeneration | CLKC high, LAT high | the cascodes and the tail (XM10) are cut off, the latch common source is grounded, and the latch resolves |
 | Output | LP or LN low | two inverters each side drive a NAND SR latch, and COMP_P goes high when INP was above INN |
@@ -21,7 +21,7 @@ LAT is the AND of CLKC and CLKC delayed by four inverters, so it rises 175 to 37
 
 LP and LN are back within 5% of VDD 450 ps after CLKC falls at the slowest corner (ss_hot), inside the 1 ns allowed for reset.
 
-XM10, on LATB under the tail switch, ends the integration together with the cascodes. XN, XP and the pair's common source then stay where LAT found them. A tail left on until CLKC falls pulls all three to ground, and the pair's channel charge drags both preamplifier outputs down, which a steered preamplifier passes to one top plate (comp_kick_full_scale.md).
+XM10, on LATB under the tail switch, ends the integration together with the cascodes. XN, XP and the pair's common source then stay where LAT found them until CLKC falls, when XM11 shorts XN to XP, so the next decision starts from equal drains whatever this one was (comp_memory.md). A tail left on until CLKC falls pulls all three to ground, and the pair's channel charge drags both preamplifier outputs down, which a steered preamplifier passes to one top plate (comp_kick_full_scale.md).
 
 ## 3 Devices
 
@@ -34,6 +34,7 @@ The table below lists the sizes of the dynamic amplifier and the latch. Every le
 | dynamp | XM5 | tail switch on CLKC | 0.5 um / 1 um |
 | dynamp | XM10 | tail cut-off on LATB, under XM5 | 1 um |
 | dynamp | XM6, XM7 | PMOS resets | 1 um |
+| dynamp | XM11 | PMOS equaliser of XN and XP on CLKC | 0.5 um |
 | latch | XM1 to XM4 | cross-coupled inverters | PMOS 2 um, NMOS 2 um |
 | latch | XM5 | common-source switch on LAT | 4 um |
 | latch | XM6 | common-source pull-up | PMOS 1 um |
@@ -62,8 +63,8 @@ doc/datasheet.rst gives every figure of the comparator at every corner and doc/c
 
 ## 6 Open items
 
-Decision time at ss_cold is 1.246 ns on the extracted core (CI run of commit 540be03), over the 1.0 ns target of the bit-cycle budget and within the 1.8 ns limit. It is made of the LAT delay (about 370 ps), the latch's regeneration at 1.08 V and -40 C, and the three gates to the SR output. A stronger latch or a shorter delay at the slow corners would recover the target.
+Decision time at ss_cold is 1.202 ns on the extracted core (CI run of commit 90bfd59), over the 1.0 ns target of the bit-cycle budget and within the 1.8 ns limit. It is made of the LAT delay (about 370 ps), the latch's regeneration at 1.08 V and -40 C, and the three gates to the SR output. A stronger latch or a shorter delay at the slow corners would recover the target.
 
-At full-scale input the preamplifier is still settling from its turn-on at the sampling instant when b9 is decided, and its steered device moves its top plate by up to 1.85 mV at ss_hot while it does (comp_kick's settle_mv, extracted, CI run of commit 540be03). This is not kickback, and the converter benches carry it.
+At full-scale input the preamplifier is still settling from its turn-on at the sampling instant when b9 is decided, and its steered device moves its top plate by up to 1.86 mV at ss_hot while it does (comp_kick's settle_mv, extracted, CI run of commit 90bfd59). This is not kickback, and the converter benches carry it.
 
 comp_noise and preamp_op instantiate the preamplifier and the dynamic amplifier directly, because their operating points hold nets that are internal to comp_core. They still simulate the schematic of those cells, while every bench that instantiates comp_core simulates its extraction.

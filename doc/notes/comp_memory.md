@@ -2,7 +2,7 @@
 
 ## 1 What was seen
 
-adc_dc converted eight held inputs over the range, none of them on a major carry, and met conversion_inl at every corner (0.867 LSB at worst, ff_hot). It now also converts the six codes around each b8 and b7 carry (253 to 258, 381 to 386, 637 to 642 and 765 to 770), placed by the run on the line through its own end points, and a repeat of its lowest level. On the core before the fix (extracted, the cells of commit ddc7ede with the bench of commit 7e1ead2, `signoff sim signoff/nevo_latch.toml adc_dc`) it gave:
+adc_dc converted eight held inputs over the range, none of them on a major carry, and met conversion_inl at every corner (0.867 LSB at worst, ff_hot). It now also converts the six codes around each b8 and b7 carry (253 to 258, 381 to 386, 637 to 642 and 765 to 770), placed by the run on the line through its own end points, and a repeat of its lowest level. On the core before the fix (extracted, the cells of commit ddc7ede with the bench of commit 7e1ead2, `signoff sim signoff/nevo_latch.toml adc_dc`; tt and ss_cold from an earlier form of the bench with conversion 9 at mid-scale and the same carry conversions) it gave:
 
 | Case | Largest deviation from the endpoint line, LSB | Carry codes that no conversion gave |
 |---|---|---|
@@ -26,7 +26,7 @@ The dynamic amplifier's pair drains XN and XP had no reset. While CLKC is low th
 | ff_hot | -77 | -3.22 | +3.22 |
 | ff, 1.08 V, 105 C | -80 | -3.41 | +3.41 |
 
-The preamplifier's differential output was within 0.3 mV of its final value at the same instant, which is under 0.06 mV at its input, so nearly all of the shift comes from XN and XP. At ss_hot the dynamic amplifier's tail is weakest and the imbalance largest, which is why that corner misses by as much as ff, 1.08 V, 105 C.
+The preamplifier's differential output was within 0.3 mV of its final value at the same instant, which is under 0.06 mV at its input, so nearly all of the shift comes from XN and XP. The imbalance is largest at ss_hot, which is why that corner misses by as much as ff, 1.08 V, 105 C.
 
 ## 3 Fix
 
@@ -44,16 +44,16 @@ On the extracted core the same deck gives a threshold shift of 0.31 mV at ss_col
 
 ## 4 Result
 
-The table below gives adc_dc on the kept core (extracted), from the same command on the cells of this change with conversion 9 at mid-scale, before it became a repeat of conversion 1.
+The table below gives adc_dc on the kept core (extracted) in the `.ci/run` of commit 90bfd59. At ff, 1.08 V, 105 C the row conversion_inl_ff_low runs the bench in four parts, each with the fixed levels and the six codes around one carry.
 
-| Case | Largest deviation at the carries, LSB | Largest deviation over all inputs, LSB |
-|---|---|---|
-| tt | 0.000 | 0.50 |
-| ss_cold | 0.001 | 0.50 |
-| ss_hot | 0.001 | 0.50 |
-| ff_hot | 0.001 | 0.50 |
-| ff, 1.08 V, 105 C | 0.001 | 0.50 |
+| Case | Largest deviation at the carries, LSB | Largest deviation over all inputs, LSB | Carry codes that no conversion gave |
+|---|---|---|---|
+| tt | 0.000 | 0.392 | none |
+| ss_cold | 0.001 | 0.419 | none |
+| ss_hot | 0.001 | 0.419 | none |
+| ff_hot | 0.001 | 0.384 | none |
+| ff, 1.08 V, 105 C, each part | 0.001 | 0.384 | none |
 
-Every carry input gave its own code. The 0.50 LSB came from the mid-scale input, which lies on the 511/512 transition of the endpoint line, so the bench now repeats conversion 1's level there instead. The ff_hot run went through: during sampling XN and XP, now tied, rise to 1.26 V at ff_hot, below VDD, where XP alone had floated up to 1.68 V (schematic, the scratch deck).
+Every carry input gave its own code, and the largest deviations come from the eight fixed levels. The ff_hot run went through: during sampling XN and XP, now tied, rise to 1.26 V at ff_hot, below VDD, where XP alone had floated up to 1.68 V (schematic, the scratch deck).
 
-On the extracted core kickback is 0.224, 0.271, 0.209 and 0.271 mV and decision time at 1 mV 0.617, 1.202, 1.058 and 0.448 ns (tt, ss_cold, ss_hot, ff_hot, `signoff sim` of comp_kick and comp_tdec), against 0.241, 0.261, 0.233, 0.284 mV and 0.616, 1.246, 1.060, 0.439 ns before. At the crossings of doc/crossings.rst the largest kickback is 0.327 mV, at ff, 1.32 V, -40 C.
+In the same run kickback is 0.224, 0.271, 0.209 and 0.271 mV and decision time at 1 mV 0.617, 1.202, 1.058 and 0.448 ns (tt, ss_cold, ss_hot, ff_hot), against 0.241, 0.261, 0.233, 0.284 mV and 0.616, 1.246, 1.060, 0.439 ns in the `.ci/run` of commit 540be03 before the fix. The offset sigma is 2.56 and 3.69 mV at ss_cold and ss_hot (2.22 and 3.07 mV before, limit 4 mV); most of the change is the new device's effect on the order in which the devices draw their mismatch (doc/comp_core_extracted.rst, section 3). At the crossings of doc/crossings.rst the largest kickback is 0.327 mV, at ff, 1.32 V, -40 C.

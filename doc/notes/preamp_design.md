@@ -27,14 +27,14 @@ The table below lists the sizes.
 
 ## 3 Performance
 
-The figures below come from benches/preamp_op.sp on the schematic with the real bias cell (EN high). The dynamic amplifier in its reset state (CLKC low) and 3 fF of wiring load each output. The time constant is 1/(2 pi f3dB) of the differential gain. The figures are from the `.ci/run` of commit 540be03, with the halved dynamic amplifier pair as the load.
+The figures below come from benches/preamp_op.sp on the schematic with the real bias cell (EN high). The dynamic amplifier in its reset state (CLKC low) and 3 fF of wiring load each output. The time constant is 1/(2 pi f3dB) of the differential gain. The figures are from the `.ci/run` of commit 90bfd59, with the halved dynamic amplifier pair as the load and its drains shorted by the equaliser while CLKC is low, which adds about 3% to the time constant.
 
 | Corner | tail_ua | vocm_v | gain | tau_ns |
 |---|---|---|---|---|
-| tt | 58.5 | 0.882 | 5.06 | 0.196 |
-| ss_cold | 38.5 | 0.853 | 5.28 | 0.228 |
-| ss_hot | 54.1 | 0.752 | 4.12 | 0.211 |
-| ff_hot | 85.3 | 0.901 | 4.44 | 0.158 |
+| tt | 58.5 | 0.882 | 5.06 | 0.203 |
+| ss_cold | 38.5 | 0.853 | 5.28 | 0.236 |
+| ss_hot | 54.1 | 0.752 | 4.12 | 0.218 |
+| ff_hot | 85.3 | 0.901 | 4.44 | 0.164 |
 
 The capacitance of one input with the pair in cut-off (SAMPLE high) is 32 fF at every corner, which is 1.5% of the 2.15 pF array and 1.7% at cap_bcs. With the pair on it rises to about 80 fF. That capacitance is present only after the sampling instant, and the DAC steps see it as well.
 
