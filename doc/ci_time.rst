@@ -455,3 +455,16 @@ side. The ``.ci/run`` of commit a172506, where that row was one run of all
 four carries, printed 2483 s: that run started about 19 minutes in, after the
 locked adc_dc runs, and ran nearly alone for most of the rest. The longest single run is adc_dc at 16.3 minutes,
 against the 30-minute limit of one run.
+
+``.ci/run`` was run once more in the same way on commit 3db762f, which
+changes documents, a device comment, the Makefile's converter target and
+signoff/pending. It printed ``ci wall time: 1935 s on 8 cores`` and a
+spec/values.csv equal to that of 90bfd59. Every run took about 12% longer
+than in the run above: the four adc_dc runs 72.2 minutes (longest 19.4), the
+four parts 31.7 (longest 8.2), the model 33.7, and all 130 simulations 194.0
+minutes, with 9.9 minutes more in the planted faults and 1.8 in
+signoff/comp_core.toml. With the build, these come to a little over 200 of
+the 220 CPU-minutes that a run may take. The time of each simulation is that
+of its run folder, which is its CPU time at most, since each is one ngspice
+thread and no more than eight ran at once; the build's CPU time was not
+measured.

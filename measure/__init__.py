@@ -13,6 +13,17 @@ class MeasureError(ValueError):
     pass
 
 
+def part_number(text, parts):
+    """A part from signoff's SIGNOFF_PART, a whole number in 0..parts-1."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise MeasureError(f"part {text!r} is not a number") from None
+    if not value.is_integer() or not 0 <= value < parts:
+        raise MeasureError(f"part {text!r} is not one of 0 to {parts - 1}")
+    return int(value)
+
+
 def finite_array(values, name, minimum):
     """values as a 1-D float array of at least minimum finite entries."""
     try:

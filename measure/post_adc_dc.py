@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, adc_record, converter
+from measure import MeasureError, adc_record, converter, part_number
 
 FIXED = 9
 CARRIES = (256, 384, 640, 768)
@@ -33,14 +33,11 @@ def carry_codes(part):
     if part is None:
         return CARRY_CODES
     try:
-        value = float(part)
+        if float(part) == -1:
+            return CARRY_CODES
     except ValueError:
-        raise MeasureError(f"part {part!r} is not a number") from None
-    if value == -1:
-        return CARRY_CODES
-    if not value.is_integer() or not 0 <= value < len(CARRIES):
-        raise MeasureError(f"part {part!r} is not -1 or one of 0 to {len(CARRIES) - 1}")
-    carry = CARRIES[int(value)]
+        pass    # part_number says what is wrong with it
+    carry = CARRIES[part_number(part, len(CARRIES))]
     return list(range(carry - 3, carry + 3))
 
 

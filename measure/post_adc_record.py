@@ -6,6 +6,7 @@ import csv
 import os
 import sys
 
+import measure
 from measure import MeasureError, adc_record
 
 CYCLES = 15
@@ -20,13 +21,7 @@ PART_COLUMNS = ["sample", "instant_s", "vdiff_v", "code"]
 
 def part_number(text):
     """The part from signoff's SIGNOFF_PART, a whole number in 0..PARTS-1."""
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise MeasureError(f"part {text!r} is not a number") from None
-    if not value.is_integer() or not 0 <= value < PARTS:
-        raise MeasureError(f"part {text!r} is not one of 0 to {PARTS - 1}")
-    return int(value)
+    return measure.part_number(text, PARTS)
 
 
 def check_instants(instants, fclk):

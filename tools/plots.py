@@ -94,7 +94,8 @@ def plot_dc(folder, out, label):
         axis.axhline(limit, color="C3", linewidth=0.8, linestyle="--")
     axis.axhline(0, color="0.3", linewidth=0.8)
     axis.set_xlim(0, 1023)
-    axis.set_ylim(-3.5, 3.5)
+    reach = max(3.5, float(np.max(np.abs(deviations))) + 0.5)
+    axis.set_ylim(-reach, reach)
     axis.set_xlabel("code")
     axis.set_ylabel("deviation from endpoint line (LSB)")
     axis.set_title(f"Held inputs: largest deviation {inl:.2f} LSB, gain error {gain:.2f}%",
