@@ -43,28 +43,39 @@ RRST  rst_src rst_n 50
 * fixed levels, and conversion 9 repeats conversion 1's level after the
 * full-scale step from conversion 8.
 *
-* Conversions 10 to 33 sit at the six codes around each b8 and b7 carry, where
-* a comparator that remembers its last decision misses codes. They are placed
-* with the converter's own gain and offset: once conversion 8 is out, the run
-* stops, reads the codes of conversions 1 and 8, and takes VA, the volts a
-* code, and VB, the input at code 0, on the line through those two end points.
-* Each of these inputs is VB + VA k, the point where that line gives code k.
+* The carry conversions that follow sit at the six codes around each b8 and b7
+* carry, where a comparator that remembers its last decision misses codes.
+* They are placed with the converter's own gain and offset: once the high end
+* point's code is out, the run stops, reads the codes of the two end points,
+* and takes VA, the volts a code, and VB, the input at code 0, on the line
+* through them. Each carry input is VB + VA k, the point where that line gives
+* code k.
+*
+* A run with part = 1, 2 or 3 converts only the end points and the repeat
+* (conversions 1 to 3: the lowest level, the highest, the lowest again) before
+* its carry. The fixed levels between them are the same inputs at the same
+* instants in every part, before any part's carry begins, so part 0 alone
+* converts them.
 
 .param t1 = {6.5*period}
 .param step = {13*period}
 .param edge = 100p
+.param part = -1
+.param fixed = {part>0?3:9}
+.param dlow = -0.7200
+.param dhigh = 0.7200
 .param d0 = 0
-.param d1 = -0.7200
-.param d2 = -0.5137
-.param d3 = -0.3071
-.param d4 = -0.1013
-.param d5 = 0.1029
-.param d6 = 0.3087
-.param d7 = 0.5143
-.param d8 = 0.7200
-.param d9 = {d1}
+.param d1 = {dlow}
+.param d2 = {fixed<9?dhigh:-0.5137}
+.param d3 = {fixed<9?dlow:-0.3071}
+.param d4 = {fixed<9?0:-0.1013}
+.param d5 = {fixed<9?0:0.1029}
+.param d6 = {fixed<9?0:0.3087}
+.param d7 = {fixed<9?0:0.5143}
+.param d8 = {fixed<9?0:dhigh}
+.param d9 = {fixed<9?0:dlow}
 
-* fixed levels, at mid-scale from conversion 10 on
+* fixed levels, at mid-scale from the first carry conversion on
 VFIXP inp_fix 0 PWL(0 {vcm+d0/2}
 + {t1} {vcm+d0/2}   {t1+edge} {vcm+d1/2}
 + {t1+1*step} {vcm+d1/2}   {t1+1*step+edge} {vcm+d2/2}
@@ -91,12 +102,11 @@ VFIXN inn_fix 0 PWL(0 {vcm-d0/2}
 * target codes of the carry conversions, one volt a code: the b8 carries at
 * 255|256 and 767|768 and the b7 carries at 383|384 and 639|640. part = -1
 * converts around all four in conversions 10 to 33. part = 0 to 3 converts
-* around one of them in conversions 10 to 15 and ends there, so that a row can
-* split the carries over runs side by side.
-.param part = -1
+* around one of them, in conversions 10 to 15 (part 0) or 4 to 9, and ends
+* there, so that a row can split the carries over runs side by side.
 .param base = {part<2?253+128*part:381+128*part}
-.param conversions = {part<0?34:16}
-.param t10 = {t1+9*step}
+.param conversions = {part<0?34:fixed+7}
+.param t10 = {t1+fixed*step}
 VCODE code 0 PWL(0 0 {t10} 0 {t10+edge} {part<0?253:base+0}
 + {t10+1*step} {part<0?253:base+0}   {t10+1*step+edge} {part<0?254:base+1}
 + {t10+2*step} {part<0?254:base+1}   {t10+2*step+edge} {part<0?255:base+2}
@@ -156,8 +166,8 @@ XSAR clk rst_n en comp_p comp_n sample sample_b clkc
 
 .ic v(xadc.topp)={vcm} v(xadc.topn)={vcm} v(comp_p)=0 v(comp_n)={vdd}
 
-* 34 conversions, or 16 with one carry: the first after reset is discarded by
-* the post script.
+* 34 conversions, or 16 or 10 with one carry: the first after reset is
+* discarded by the post script.
 * The step is bounded at 200 ps rather than at the print step, which ngspice
 * would otherwise take as the largest step. At 250 ps the run stopped at
 * ff_hot with "timestep too small" (doc/notes/adc_dc_step_ff_hot.md). xtrtol
@@ -166,12 +176,13 @@ XSAR clk rst_n en comp_p comp_n sample sample_b clkc
 
 .tran 100p {2*period+conversions*step+period} 0 200p
 
-* the pause lies after conversion 8's code is out and before conversion 10's
-* level is applied
+* the pause lies after the high end point's code is out and before the first
+* carry level is applied
 .csparam tpause = {t10-2*period}
 .csparam half = {vdd/2}
-.csparam dlo = {d1}
-.csparam dhi = {d8}
+.csparam dlo = {dlow}
+.csparam dhi = {dhigh}
+.csparam rise_hi = {fixed<9?3:9}
 
 .control
 set xtrtol=7
@@ -181,9 +192,10 @@ save v(sample) v(done) v(inp_src) v(inn_src)
 stop when time > $&tpause
 run
 
-* codes of conversions 1 and 8, read 1 ns into DONE pulses 2 and 9
+* codes of the end points, conversions 1 and 8 (1 and 2 in a short part),
+* read 1 ns into DONE pulses 2 and 9 (2 and 3)
 meas tran done_lo when v(done)=$&half rise=2
-meas tran done_hi when v(done)=$&half rise=9
+meas tran done_hi when v(done)=$&half rise=$&rise_hi
 let read_lo = done_lo + 1n
 let read_hi = done_hi + 1n
 let code_lo = 0

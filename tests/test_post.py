@@ -9,6 +9,8 @@ from measure import converter, post_adc_dc
 from tests.test_adc_record import _write_record
 
 FIXED_INPUTS = [0.0, -0.72, -0.5137, -0.3071, -0.1013, 0.1029, 0.3087, 0.5143, 0.72, -0.72]
+# a run of part 1, 2 or 3: the end points and the repeat alone
+SHORT_INPUTS = [0.0, -0.72, 0.72, -0.72]
 
 
 def _figures(text):
@@ -24,21 +26,23 @@ def _dc_case(tmp_path, monkeypatch, gain=1.0, shift=None, volts_a_code=None, par
     """adc_dc's record for a converter of the given gain. The carry inputs are
     placed as the deck places them, on the line through conversions 1 and 8;
     shift maps a target code to the code that the converter gives instead.
-    With a part, the run converts around that one carry."""
+    With a part, the run converts around that one carry, and a part above 0
+    converts only the end points and the repeat before it."""
     def convert(v):
         return int(min(1023, max(0, np.floor(v * gain / converter.LSB_V) + 512)))
-    codes = [convert(v) for v in FIXED_INPUTS]
-    lo, hi = codes[1], codes[8]
-    step = (FIXED_INPUTS[8] - FIXED_INPUTS[1]) / (hi - lo)
+    fixed = SHORT_INPUTS if part is not None and part > 0 else FIXED_INPUTS
+    codes = [convert(v) for v in fixed]
+    lo, hi = codes[1], codes[fixed.index(0.72)]
+    step = (0.72 - fixed[1]) / (hi - lo)
     if volts_a_code is not None:
         step = volts_a_code
-    zero = FIXED_INPUTS[1] - lo * step
+    zero = fixed[1] - lo * step
     targets = post_adc_dc.carry_codes(None if part is None else str(part))
     carry_inputs = [zero + step * target for target in targets]
     carry_codes = [convert(v) for v in carry_inputs]
     if shift:
         carry_codes = [shift.get(code, code) for code in carry_codes]
-    _write_record(tmp_path / "adc_dc.dat", codes + carry_codes, FIXED_INPUTS + carry_inputs)
+    _write_record(tmp_path / "adc_dc.dat", codes + carry_codes, fixed + carry_inputs)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     if part is not None:
@@ -62,6 +66,57 @@ def test_post_adc_dc_carry_codes_of_each_part():
     for bad in ("4", "1.5", "-2", "b8", ""):
         with pytest.raises(post_adc_dc.MeasureError):
             post_adc_dc.carry_codes(bad)
+
+
+def test_post_adc_dc_fixed_conversions_of_each_part():
+    assert post_adc_dc.fixed_count(None) == 9
+    assert post_adc_dc.fixed_count("-1") == 9
+    assert post_adc_dc.fixed_count("0.0") == 9
+    for part in ("1", "2.0", "3"):
+        assert post_adc_dc.fixed_count(part) == 3
+    for bad in ("4", "0.5", "-2", "b8", ""):
+        with pytest.raises(post_adc_dc.MeasureError):
+            post_adc_dc.fixed_count(bad)
+
+
+def test_post_adc_dc_short_part_takes_its_end_points(tmp_path, monkeypatch, capsys):
+    # part 2 converts -0.72, +0.72 and -0.72 V, then 637 to 642; a converter
+    # 3% high in gain must show its gain and place every carry input
+    _dc_case(tmp_path, monkeypatch, part=2, gain=1.03)
+    assert post_adc_dc.main() == 0
+    out = capsys.readouterr().out
+    figures = _figures(out)
+    assert figures["gain_err_pct"] == pytest.approx(3.0, abs=0.2)
+    assert figures["carry_inl_lsb"] < 0.1
+    assert out.count("target") == 6 and out.count("conversion at") == 9
+    assert "target  637" in out and "target  642" in out
+
+
+def test_post_adc_dc_short_part_sees_a_pulled_code(tmp_path, monkeypatch, capsys):
+    # 383 read as 385 in part 1: 2 LSB, and 383 missing
+    _dc_case(tmp_path, monkeypatch, part=1, shift={383: 385})
+    assert post_adc_dc.main() == 0
+    out = capsys.readouterr().out
+    figures = _figures(out)
+    assert figures["carry_inl_lsb"] == pytest.approx(2.0, abs=0.05)
+    assert figures["inl_lsb"] == pytest.approx(2.0, abs=0.05)
+    assert "no conversion gave: [383]" in out
+
+
+def test_post_adc_dc_part_0_record_read_as_a_short_part_fails(tmp_path, monkeypatch, capsys):
+    # part 0's fixed levels are not part 1's carry inputs
+    _dc_case(tmp_path, monkeypatch, part=0)
+    monkeypatch.setenv("SIGNOFF_PART", "1")
+    assert post_adc_dc.main() == 1
+    assert "inl_lsb" not in capsys.readouterr().out
+
+
+def test_post_adc_dc_short_record_read_as_part_0_fails(tmp_path, monkeypatch, capsys):
+    # a short part has 9 conversions after the first, part 0 needs 15
+    _dc_case(tmp_path, monkeypatch, part=3)
+    monkeypatch.setenv("SIGNOFF_PART", "0")
+    assert post_adc_dc.main() == 1
+    assert "inl_lsb" not in capsys.readouterr().out
 
 
 def test_post_adc_dc_part_sees_its_own_carry(tmp_path, monkeypatch, capsys):
