@@ -57,8 +57,8 @@ AOUT [sample_d sample_b_d clkc_d
 + [sample_a sample_b_a clkc_a
 +  up8_a up7_a up6_a up5_a up4_a up3_a up2_a up1_a up0_a
 +  down8_a down7_a down6_a down5_a down4_a down3_a down2_a down1_a down0_a
-+  dout9_a dout8_a dout7_a dout6_a dout5_a dout4_a dout3_a dout2_a dout1_a dout0_a
-+  done_a ready_a] sar_out
++  DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
++  DONE READY] sar_out
 .model sar_out dac_bridge (out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + t_rise=50p t_fall=50p)
 
@@ -90,18 +90,12 @@ XBDOWN2 DOWN_P2 down2_a VDD VSS sg13g2_buf_1
 XBDOWN1 DOWN_P1 down1_a VDD VSS sg13g2_buf_1
 XBDOWN0 DOWN_P0 down0_a VDD VSS sg13g2_buf_1
 
-XBDOUT9 DOUT9 dout9_a VDD VSS sg13g2_buf_1
-XBDOUT8 DOUT8 dout8_a VDD VSS sg13g2_buf_1
-XBDOUT7 DOUT7 dout7_a VDD VSS sg13g2_buf_1
-XBDOUT6 DOUT6 dout6_a VDD VSS sg13g2_buf_1
-XBDOUT5 DOUT5 dout5_a VDD VSS sg13g2_buf_1
-XBDOUT4 DOUT4 dout4_a VDD VSS sg13g2_buf_1
-XBDOUT3 DOUT3 dout3_a VDD VSS sg13g2_buf_1
-XBDOUT2 DOUT2 dout2_a VDD VSS sg13g2_buf_1
-XBDOUT1 DOUT1 dout1_a VDD VSS sg13g2_buf_1
-XBDOUT0 DOUT0 dout0_a VDD VSS sg13g2_buf_1
-
-XBDONE  DONE  done_a  VDD VSS sg13g2_buf_1
-XBREADY READY ready_a VDD VSS sg13g2_buf_1
+* DOUT, DONE and READY come straight from the bridge. They load nothing in
+* the converter benches and the wrapper's supply is an ideal source of its
+* own, so kit buffers there would change no analog node and no code; they were
+* 48 of the deck's 459 transistors and 9% of adc_dc's instructions (callgrind,
+* the first 40 ns, the same 3441 iterations with and without).
+* adc_power and logic_idle, which report the logic's power, use the routed
+* block with its own output buffers (benches/sar_routed.sp).
 
 .ends sar_cosim

@@ -74,7 +74,7 @@ The bridges and drivers are set as follows.
 | adc_bridge on CLK, RST_N, EN, COMP_P, COMP_N | threshold 0.5 vdd, delay 1 ps |
 | d_cosim | delay 150 ps, standing for the flip-flop clock-to-output time at tt |
 | dac_bridge | 0 to vdd, 50 ps edges |
-| output drivers | sg13g2_buf_1 on every output, sg13g2_buf_4 on CLKC |
+| output drivers | sg13g2_buf_1 on SAMPLE, SAMPLE_B and each UP_P and DOWN_P, sg13g2_buf_4 on CLKC; DOUT, DONE and READY straight from the dac_bridge, since they load nothing in the benches and the wrapper's supply is ideal |
 | comparator load | one sg13g2_dfrbp_1 D input on each of COMP_P and COMP_N, clocked from inverted CLK |
 
 ## 5 Synthesised netlist
@@ -90,7 +90,7 @@ tools/synth_sar.tcl reads the RTL with read_slang and maps it onto sg13g2_stdcel
 | combinational cells | 110 |
 | total, area 3416 um2 | 158 |
 
-benches/sar_gates.sp defines `sar_gates` with the ports of sar_cosim. It places the same output drivers as sar_cosim and an sg13g2_buf_2 on each of COMP_P and COMP_N, because COMP_P fans out to nineteen decision registers.
+benches/sar_gates.sp defines `sar_gates` with the ports of sar_cosim. It places an sg13g2_buf_1 on every output (sg13g2_buf_4 on CLKC) and an sg13g2_buf_2 on each of COMP_P and COMP_N, because COMP_P fans out to nineteen decision registers.
 
 Both outputs are built from the project root with a clean build/ as follows.
 
@@ -120,7 +120,7 @@ The inputs include both ends (plus and minus 700 LSB), mid-scale (plus and minus
 
 ## 7 Scratch runs in ngspice
 
-The runs in this section were made on the logic before its DAC-bit registers were gated. sar_logic_power.md gives the gated logic's power, and dac_step now measures the falling edge to the bit lines through the gate at every corner.
+The runs in this section were made on the logic before its DAC-bit registers were gated, when sar_cosim still had a kit buffer on every output. sar_logic_power.md gives the gated logic's power, and dac_step now measures the falling edge to the bit lines through the gate at every corner.
 
 Both wrappers were run at tt in scratch decks outside signoff, with CLK at 130 MHz through 50 ohm with 100 ps edges, EN high, RST_N released at 0.75 periods, COMP_P and COMP_N from complementary 65 MHz sources through 50 ohm, 100 fF on UP_P8 and DOWN_P8 and 50 fF on CLKC. That pattern makes every even cycle a P decision, so the codes alternate between 682 and 341. The results are given in the following table, with times in periods from the start of the run unless marked.
 
