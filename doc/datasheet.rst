@@ -362,9 +362,9 @@ Each stands in signoff/pending with its reason.
 ======================  ==========================================================
 Item                    State
 ======================  ==========================================================
-logic power             0.160 mW against a 0.1 mW share of the power budget,
-                        after three recorded attempts; the power row itself is
-                        met at 0.299 mW
+logic power             0.1598 mW against a 0.1 mW share of the power
+                        budget, after three recorded attempts; the power row
+                        itself is met at 0.2985 mW (adc_power, CI run 90bfd59)
 preamplifier crossings  output common mode 0.690 V at ff, 1.08 V, 105 C (at least
                         0.73 V) and gain 6.17 at ff, 1.32 V, -40 C (at most 6),
                         schematic, outside CI, no repair attempted yet

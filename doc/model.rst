@@ -42,7 +42,7 @@ pair drains are shorted together during reset (cells/dynamp.sp), so a decision
 leaves nothing on them for the next one, and adc_dc's conversions around the
 b8 and b7 carries hold this on transistors. Decision time against the input v,
 less the offset, follows the latch's regeneration from an imbalance that
-saturates for large inputs:
+saturates for large inputs::
 
     t(v) = t0 + tau ln(1 + vsat / |v|) + skew sign(v)
 
