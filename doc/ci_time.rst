@@ -468,3 +468,65 @@ the 220 CPU-minutes that a run may take. The time of each simulation is that
 of its run folder, which is its CPU time at most, since each is one ngspice
 thread and no more than eight ran at once; the build's CPU time was not
 measured.
+
+11 Run with short parts and unbuffered logic outputs
+====================================================
+
+The ``.ci/run`` of commit 7256fdb took 220.0 minutes in its 130 simulations,
+on top of the planted faults and signoff/comp_core.toml, so the whole run was
+most likely over the 220 CPU-minutes allowed; the model's own CPU count for
+its 24 runs was a third above that of the run on 90bfd59 for the same work.
+Two changes cut work without changing any input, device of the converter or
+tolerance:
+
+- conversion_inl_ff_low's four parts had each converted the same eight fixed
+  levels at the same instants before their carries began. Parts 1 to 3 now
+  convert only the end points and the repeat before their carry (10
+  conversions against 16).
+- sar_cosim's twelve kit buffers on DOUT, DONE and READY loaded nothing and
+  sat on the wrapper's ideal supply. They were 48 of adc_dc's 459 transistors,
+  and callgrind counted 9.1% fewer instructions without them over the first
+  40 ns of an adc_dc part (51.1 against 56.1 billion) in the same 3441
+  iterations. adc_dc at tt gave the same 33 codes and figures without them,
+  and adc_sine at tt the same fit_err_lsb of 0.428 LSB (``signoff sim``,
+  comparator core extracted).
+
+A profile of an adc_dc part at ff, 1.08 V, 105 C (``rusage all``, 445 s)
+gave 85% of its time to loading the matrix, 41,762 time points of which
+9,471 were rejected, and 155,513 iterations; ``perf`` gave half of all
+samples to the PSP model. The largest step changed little: 200 ps, 400 ps and
+1 ns took 445, 444 and 434 s with the same end-point codes, so it stays at
+200 ps. The same short deck took 53 to 104 s of user time depending on how
+many others ran beside it, so CPU times on this machine vary by a third or
+more with its load.
+
+``.ci/run`` of commit 80eed1c ran on a clean clone with an empty HOME on 8
+cores and printed ``ci cpu time: 10042 s user, 68 s system`` (168.5
+CPU-minutes for the build, the tests, every sign-off run and the planted
+faults) and ``ci wall time: 1668 s on 8 cores``. It ended SIGNOFF PASS for
+signoff/comp_core.toml and SIGNOFF OPEN for signoff/nevo_latch.toml, whose
+only failed item is logic_power, in signoff/pending. Every locked figure
+equals that of 90bfd59; the bias settling figures moved in their fifth
+digit. The run folders give the times below.
+
+==============  =====  =============  ================
+Bench           Runs   Time, min      Longest run, min
+==============  =====  =============  ================
+adc_dc          4      54.1           14.7
+model           24     30.5           1.5
+adc_dc, parts   4      20.4           7.0
+comp_offset     60     17.0           0.4
+adc_power       1      13.2           13.2
+comp_kick       4      9.1            2.3
+dac_step        4      5.5            2.5
+adc_sine        1      3.7            3.7
+fe_linearity    4      1.7            0.5
+comp_tdec       4      1.5            0.4
+boot_stress     4      1.5            0.4
+logic_idle      1      1.3            1.3
+other benches   15     0.4            0.1
+Total           130    159.8
+==============  =====  =============  ================
+
+Part 0 of conversion_inl_ff_low took 7.0 minutes and parts 1 to 3 4.3 to 4.6.
+The simulations took 23.2 minutes from the first start to the last end.

@@ -103,10 +103,11 @@ row that CI runs: conversion_inl_ff_low in signoff/nevo_latch.toml holds
 adc_dc's largest deviation from the endpoint line, over its held inputs and
 the six codes around each b8 and b7 carry, to 2 LSB at ff_low, where a
 comparator whose threshold followed its previous decision missed codes
-(doc/notes/comp_memory.md). Each of its four runs converts the held inputs
-and the codes around one carry, and in the CI run of commit 90bfd59 every
-carry input gave its own code and the largest deviation was 0.384 LSB in each,
-from the held inputs.
+(doc/notes/comp_memory.md). Each of its four runs converts the end points and
+the codes around one carry, and the first also the held inputs between the
+end points. In the CI run of commit 80eed1c every carry input gave its own
+code, and the largest deviation was 0.384 LSB, from the held inputs of the
+first run; the other three gave 0.0005 to 0.0006 LSB.
 
 4 Remarks
 =========

@@ -22,6 +22,13 @@ def _figures(text):
     return figures
 
 
+def _passing_run(capsys):
+    """post_adc_dc's printout and figures, for a record that it must accept."""
+    assert post_adc_dc.main() == 0
+    out = capsys.readouterr().out
+    return out, _figures(out)
+
+
 def _dc_case(tmp_path, monkeypatch, gain=1.0, shift=None, volts_a_code=None, part=None):
     """adc_dc's record for a converter of the given gain. The carry inputs are
     placed as the deck places them, on the line through conversions 1 and 8;
@@ -83,9 +90,7 @@ def test_post_adc_dc_short_part_takes_its_end_points(tmp_path, monkeypatch, caps
     # part 2 converts -0.72, +0.72 and -0.72 V, then 637 to 642; a converter
     # 3% high in gain must show its gain and place every carry input
     _dc_case(tmp_path, monkeypatch, part=2, gain=1.03)
-    assert post_adc_dc.main() == 0
-    out = capsys.readouterr().out
-    figures = _figures(out)
+    out, figures = _passing_run(capsys)
     assert figures["gain_err_pct"] == pytest.approx(3.0, abs=0.2)
     assert figures["carry_inl_lsb"] < 0.1
     assert out.count("target") == 6 and out.count("conversion at") == 9
@@ -95,9 +100,7 @@ def test_post_adc_dc_short_part_takes_its_end_points(tmp_path, monkeypatch, caps
 def test_post_adc_dc_short_part_sees_a_pulled_code(tmp_path, monkeypatch, capsys):
     # 383 read as 385 in part 1: 2 LSB, and 383 missing
     _dc_case(tmp_path, monkeypatch, part=1, shift={383: 385})
-    assert post_adc_dc.main() == 0
-    out = capsys.readouterr().out
-    figures = _figures(out)
+    out, figures = _passing_run(capsys)
     assert figures["carry_inl_lsb"] == pytest.approx(2.0, abs=0.05)
     assert figures["inl_lsb"] == pytest.approx(2.0, abs=0.05)
     assert "no conversion gave: [383]" in out
@@ -123,9 +126,7 @@ def test_post_adc_dc_part_sees_its_own_carry(tmp_path, monkeypatch, capsys):
     # part 3 converts 765 to 770 only; the pull at 767/768 shows, a shift
     # elsewhere cannot
     _dc_case(tmp_path, monkeypatch, part=3, shift={766: 768, 767: 768, 256: 255})
-    assert post_adc_dc.main() == 0
-    out = capsys.readouterr().out
-    figures = _figures(out)
+    out, figures = _passing_run(capsys)
     assert figures["carry_inl_lsb"] == pytest.approx(2.0, abs=0.05)
     assert "no conversion gave: [766, 767]" in out
     assert out.count("target") == 6
@@ -141,9 +142,7 @@ def test_post_adc_dc_part_refuses_a_whole_record_cut_short(tmp_path, monkeypatch
 
 def test_post_adc_dc_ideal_codes(tmp_path, monkeypatch, capsys):
     _dc_case(tmp_path, monkeypatch)
-    assert post_adc_dc.main() == 0
-    out = capsys.readouterr().out
-    figures = _figures(out)
+    out, figures = _passing_run(capsys)
     assert figures["inl_lsb"] < 1.0
     assert figures["carry_inl_lsb"] < 0.1
     assert abs(figures["gain_err_pct"]) < 0.2
@@ -170,9 +169,7 @@ def _carry_inputs(codes):
 def test_post_adc_dc_sees_codes_pulled_up_to_a_carry(tmp_path, monkeypatch, capsys):
     # a comparator that remembers a high b9 decision: 765 to 767 read 768
     _dc_case(tmp_path, monkeypatch, shift={765: 768, 766: 768, 767: 768})
-    assert post_adc_dc.main() == 0
-    out = capsys.readouterr().out
-    figures = _figures(out)
+    out, figures = _passing_run(capsys)
     assert figures["carry_inl_lsb"] == pytest.approx(3.0, abs=0.05)
     assert figures["inl_lsb"] == pytest.approx(3.0, abs=0.05)
     assert "no conversion gave: [765, 766, 767]" in out
@@ -182,9 +179,7 @@ def test_post_adc_dc_sees_codes_pulled_up_to_a_carry(tmp_path, monkeypatch, caps
 def test_post_adc_dc_sees_codes_pulled_down_to_a_carry(tmp_path, monkeypatch, capsys):
     # and one that remembers a low b9 decision: 256 and 257 read 255
     _dc_case(tmp_path, monkeypatch, shift={256: 255, 257: 255})
-    assert post_adc_dc.main() == 0
-    out = capsys.readouterr().out
-    figures = _figures(out)
+    out, figures = _passing_run(capsys)
     assert figures["carry_inl_lsb"] == pytest.approx(2.0, abs=0.05)
     assert "no conversion gave: [256, 257]" in out
     assert "deviation -2.00 LSB  target  257" in out

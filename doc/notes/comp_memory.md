@@ -44,7 +44,7 @@ On the extracted core the same deck gives a threshold shift of 0.31 mV at ss_col
 
 ## 4 Result
 
-The table below gives adc_dc on the kept core (extracted) in the `.ci/run` of commit 90bfd59. At ff, 1.08 V, 105 C the row conversion_inl_ff_low runs the bench in four parts, each with the fixed levels and the six codes around one carry.
+The table below gives adc_dc on the kept core (extracted) in the `.ci/run` of commit 90bfd59. At ff, 1.08 V, 105 C the row conversion_inl_ff_low runs the bench in four parts, each with the end points and the six codes around one carry, and part 0 also with the fixed levels between the end points. That row's figures are from the `.ci/run` of commit 80eed1c, whose other adc_dc figures equal those of 90bfd59.
 
 | Case | Largest deviation at the carries, LSB | Largest deviation over all inputs, LSB | Carry codes that no conversion gave |
 |---|---|---|---|
@@ -52,7 +52,8 @@ The table below gives adc_dc on the kept core (extracted) in the `.ci/run` of co
 | ss_cold | 0.001 | 0.419 | none |
 | ss_hot | 0.001 | 0.419 | none |
 | ff_hot | 0.001 | 0.384 | none |
-| ff, 1.08 V, 105 C, each part | 0.001 | 0.384 | none |
+| ff, 1.08 V, 105 C, part 0 | 0.001 | 0.384 | none |
+| ff, 1.08 V, 105 C, parts 1 to 3 | 0.001 | 0.001 | none |
 
 Every carry input gave its own code, and the largest deviations come from the eight fixed levels. The ff_hot run went through: during sampling XN and XP, now tied, rise to 1.26 V at ff_hot, below VDD, where XP alone had floated up to 1.68 V (schematic, the scratch deck).
 
