@@ -491,23 +491,25 @@ tolerance:
   and adc_sine at tt the same fit_err_lsb of 0.428 LSB (``signoff sim``,
   comparator core extracted).
 
-A profile of an adc_dc part at ff, 1.08 V, 105 C (``rusage all``, 445 s)
-gave 85% of its time to loading the matrix, 41,762 time points of which
-9,471 were rejected, and 155,513 iterations; ``perf`` gave half of all
-samples to the PSP model. The largest step changed little: 200 ps, 400 ps and
-1 ns took 445, 444 and 434 s with the same end-point codes, so it stays at
-200 ps. The same short deck took 53 to 104 s of user time depending on how
-many others ran beside it, so CPU times on this machine vary by a third or
-more with its load.
+A profile of part 0 at ff, 1.08 V, 105 C (``rusage all``, 445 s) gave 85%
+of its time to loading the matrix, 41,762 time points of which 9,471 were
+rejected, and 155,513 iterations; ``perf`` over the first 200 ns of the same
+deck gave half of all samples to the PSP model. The largest step changed
+little: 200 ps, 400 ps and 1 ns took 445, 444 and 434 s with the same
+end-point codes, so it stays at 200 ps. Those first 200 ns, unchanged, took
+64 to 104 s of user time in four runs at different times, alone or beside up
+to three others, so CPU times on this machine vary by a third or more with
+its load.
 
 ``.ci/run`` of commit 80eed1c ran on a clean clone with an empty HOME on 8
 cores and printed ``ci cpu time: 10042 s user, 68 s system`` (168.5
 CPU-minutes for the build, the tests, every sign-off run and the planted
-faults) and ``ci wall time: 1668 s on 8 cores``. It ended SIGNOFF PASS for
+faults; the apt and pip installs before them are not counted) and ``ci wall
+time: 1668 s on 8 cores``. It ended SIGNOFF PASS for
 signoff/comp_core.toml and SIGNOFF OPEN for signoff/nevo_latch.toml, whose
-only failed item is logic_power, in signoff/pending. Every locked figure
-equals that of 90bfd59; the bias settling figures moved in their fifth
-digit. The run folders give the times below.
+only failed item is logic_power, in signoff/pending. Every other figure in spec/values.csv
+equals that of 90bfd59 but the five bias settling figures, which moved by
+less than 0.0001 percentage points (0.0184% to 0.0183% at tt, limit 5%). The run folders give the times below.
 
 ==============  =====  =============  ================
 Bench           Runs   Time, min      Longest run, min
@@ -530,3 +532,10 @@ Total           130    159.8
 
 Part 0 of conversion_inl_ff_low took 7.0 minutes and parts 1 to 3 4.3 to 4.6.
 The simulations took 23.2 minutes from the first start to the last end.
+adc_sine, adc_power, the four adc_dc runs and the first model runs started in
+the run's first seconds.
+
+The ``.ci/run`` of commit 8be2ddb, which changes documents and a test only,
+printed ``ci cpu time: 10187 s user, 66 s system`` (170.9 CPU-minutes) and
+``ci wall time: 1649 s on 8 cores``, with the same verdicts and a
+spec/values.csv equal to that of 80eed1c.

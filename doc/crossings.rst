@@ -105,7 +105,8 @@ the six codes around each b8 and b7 carry, to 2 LSB at ff_low, where a
 comparator whose threshold followed its previous decision missed codes
 (doc/notes/comp_memory.md). Each of its four runs converts the end points and
 the codes around one carry, and the first also the held inputs between the
-end points. In the CI run of commit 80eed1c every carry input gave its own
+end points. In the CI run of commit 80eed1c (comparator core extracted,
+the other blocks schematics) every carry input gave its own
 code, and the largest deviation was 0.384 LSB, from the held inputs of the
 first run; the other three gave 0.0005 to 0.0006 LSB.
 

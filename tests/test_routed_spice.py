@@ -13,7 +13,111 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 TOOL = ROOT / "tools" / "routed_spice.py"
 CASES = ROOT / "tests" / "cases"
 VERILOG = (CASES / "routed_tiny.v").read_text()
-SPEF = (CASES / "routed_tiny.spef").read_text()
+# The SPEF of the case is kept here rather than as a .spef file, so that the
+# tree holds no file that reads as extraction output. It is written by hand.
+SPEF = """\
+*SPEF "ieee 1481-1999"
+*DESIGN "sar_logic"
+*DATE "none"
+*VENDOR "none"
+*PROGRAM "hand-written case of tests/test_routed_spice.py"
+*VERSION "0"
+*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 CLK
+*2 clock_b
+*3 dac_clock\\[2\\]
+*4 net1
+*5 UP_P[8]
+*6 COMP_P
+
+*PORTS
+CLK I
+COMP_P I
+UP_P[8] O
+
+*D_NET *1 0.002
+*CONN
+*P CLK I
+*I *7:A I *D sg13g2_inv_4
+*CAP
+1 CLK 0.0015
+2 *7:A 0.0005
+*END
+
+*D_NET *2 0.0035
+*CONN
+*I *7:Y O *D sg13g2_inv_4
+*I *8:CLK I *D sg13g2_lgcp_1
+*CAP
+1 *7:Y 0.0035
+2 *7:Y *4 0
+*END
+
+*D_NET *3 0.0062
+*CONN
+*I *8:GCLK O *D sg13g2_lgcp_1
+*I *9:CLK I *D sg13g2_dfrbpq_1
+*CAP
+1 *8:GCLK 0.0062
+*END
+
+*D_NET *4 0.001
+*CONN
+*I *9:Q O *D sg13g2_dfrbpq_1
+*I *10:A I *D sg13g2_buf_1
+*CAP
+1 *9:Q 0.001
+*END
+
+*D_NET *5 0.004
+*CONN
+*P UP_P[8] O
+*I *10:X O *D sg13g2_buf_1
+*CAP
+1 UP_P[8] 0.004
+*END
+
+*D_NET *6 0.0015
+*CONN
+*P COMP_P I
+*I *9:D I *D sg13g2_dfrbpq_1
+*CAP
+1 COMP_P 0.0015
+*END
+
+*D_NET RST_N 0.0005
+*CONN
+*P RST_N I
+*I *9:RESET_B I *D sg13g2_dfrbpq_1
+*CAP
+1 RST_N 0.0005
+*END
+
+*D_NET EN 0.0007
+*CONN
+*P EN I
+*I *8:GATE I *D sg13g2_lgcp_1
+*CAP
+1 EN 0.0007
+*END
+
+*D_NET DOWN_P[0] 0.0008
+*CONN
+*P DOWN_P[0] O
+*I *11:L_LO O *D sg13g2_tielo
+*CAP
+1 DOWN_P[0] 0.0008
+*END
+"""
 
 # total capacitance of each node in the case, in fF
 WIRING = {"CLK": 2.0, "clock_b": 3.5, "dac_clock2": 6.2, "net1": 1.0, "UP_P8": 4.0,

@@ -66,7 +66,7 @@ The commands below build and run the design. Their times were measured on an 8-c
 | `make flow` | prints the violations and the slack at both limits of CLK's duty of the routed block that `make build` made, and draws doc/img/sar_flow.png | seconds after `make build` |
 | `make crossings` | runs each block's shortest bench at the crossings of doc/crossings.rst, outside CI | about 22 minutes, estimated from the CPU times of its 30 runs (not timed as a whole) |
 | `make record` | runs the 32-sample sine record (15 cycles, 4.6875 MHz, -1 dBFS) at tt on transistors in four parts side by side, with the logic co-simulated, joins the codes into build/record/record.csv and prints SNDR, SNR, THD and SFDR, outside CI | about 5 minutes on 4 cores (each part 311 to 321 s of ngspice analysis, in its run on the tree of commit 90bfd59) |
-| `make test` | pytest on the measurement code, the model and the logic, then `signoff run` on every configuration in signoff/ | about 28 minutes (1668 s and 168 CPU-minutes for the whole `.ci/run` of commit 80eed1c) |
+| `make test` | pytest on the measurement code, the model and the logic, then `signoff run` on every configuration in signoff/ | about 28 minutes (1668 s for the whole `.ci/run` of commit 80eed1c, whose build, tests and sign-off took 168 CPU-minutes) |
 
 `.ci/run` installs the Python packages in requirements.txt and the Debian packages that the build uses, checks that the tools above are present, runs `make clean test` and prints its CPU time and its wall time.
 
