@@ -2,12 +2,18 @@ comp_kick: differential kickback on the floating top plates
 * ==============================================================================
 * comp_kick.sp    kickback of one evaluate and reset cycle
 * ==============================================================================
-* Eight conversions of one decision each, at +-1, +-10 and +-100 mV and at
+* Ten conversions of one decision each, at +-1, +-10, +-100 and +-200 mV and at
 * +-0.78 V, because b9 decides the whole sampled input and b8 and b7 residues of
-* hundreds of mV. After the sampling instant the top plates float on the array
-* capacitance, so any charge that the comparator returns through its input pair
-* shows as a change of the held differential voltage, taken from just before
-* CLKC rises until just before SAMPLE rises again.
+* hundreds of mV. After the sampling instant the top plates float on the arrays,
+* so any charge that the comparator returns through its input pair shows as a
+* change of the held differential voltage, taken from just before CLKC rises
+* until just before SAMPLE rises again.
+*
+* The top plates are the dac cell as nevo_latch wires it, every bit in its VCM
+* state, with the references through 10 ohm. A current that the comparator
+* draws from a top plate flows on to the references through the bits' drivers,
+* and its drop across them adds to the charge step while it lasts, which a bare
+* capacitor to ground would not show.
 *
 * At large inputs the preamplifier is still settling from its turn-on at the
 * sampling instant when CLKC rises, and its steered input device draws charge
@@ -20,6 +26,7 @@ comp_kick: differential kickback on the floating top plates
 
 .include cells/bias.sp
 .include cells/bootstrap.sp
+.include cells/dac.sp
 .include cells/comp_core.sp
 
 .param tclk = {1/fclk}
@@ -28,10 +35,11 @@ comp_kick: differential kickback on the floating top plates
 .param v1 = 1m
 .param v2 = 10m
 .param v3 = 100m
-.param v4 = 0.78
+.param v4 = 0.2
+.param v5 = 0.78
 .csparam tslot_cs = {tslot}
 .csparam t0_cs = {t0}
-.csparam tstop_cs = {t0+8*tslot+tclk/4}
+.csparam tstop_cs = {t0+10*tslot+tclk/4}
 
 * ------------------------------------------------------------------------------
 * Supply, enable and bias
@@ -50,30 +58,45 @@ VINP  SRCP 0 pwl(0 {vcm+v1/2} {t0+1*tslot} {vcm+v1/2} {t0+1*tslot+50p} {vcm-v1/2
 +                {t0+4*tslot} {vcm-v2/2} {t0+4*tslot+50p} {vcm+v3/2}
 +                {t0+5*tslot} {vcm+v3/2} {t0+5*tslot+50p} {vcm-v3/2}
 +                {t0+6*tslot} {vcm-v3/2} {t0+6*tslot+50p} {vcm+v4/2}
-+                {t0+7*tslot} {vcm+v4/2} {t0+7*tslot+50p} {vcm-v4/2})
++                {t0+7*tslot} {vcm+v4/2} {t0+7*tslot+50p} {vcm-v4/2}
++                {t0+8*tslot} {vcm-v4/2} {t0+8*tslot+50p} {vcm+v5/2}
++                {t0+9*tslot} {vcm+v5/2} {t0+9*tslot+50p} {vcm-v5/2})
 VINN  SRCN 0 pwl(0 {vcm-v1/2} {t0+1*tslot} {vcm-v1/2} {t0+1*tslot+50p} {vcm+v1/2}
 +                {t0+2*tslot} {vcm+v1/2} {t0+2*tslot+50p} {vcm-v2/2}
 +                {t0+3*tslot} {vcm-v2/2} {t0+3*tslot+50p} {vcm+v2/2}
 +                {t0+4*tslot} {vcm+v2/2} {t0+4*tslot+50p} {vcm-v3/2}
 +                {t0+5*tslot} {vcm-v3/2} {t0+5*tslot+50p} {vcm+v3/2}
 +                {t0+6*tslot} {vcm+v3/2} {t0+6*tslot+50p} {vcm-v4/2}
-+                {t0+7*tslot} {vcm-v4/2} {t0+7*tslot+50p} {vcm+v4/2})
++                {t0+7*tslot} {vcm-v4/2} {t0+7*tslot+50p} {vcm+v4/2}
++                {t0+8*tslot} {vcm+v4/2} {t0+8*tslot+50p} {vcm-v5/2}
++                {t0+9*tslot} {vcm-v5/2} {t0+9*tslot+50p} {vcm+v5/2})
 RSP   SRCP VINP 50
 RSN   SRCN VINN 50
 RSPQ  SRCP VINPQ 50
 RSNQ  SRCN VINNQ 50
 
 * ------------------------------------------------------------------------------
-* Sampling switches and top-plate capacitance, 2.15 pF a side
+* References, 10 ohm a copy
 * ------------------------------------------------------------------------------
+VREFP VREFP_SRC 0 {vrefp}
+VREFN VREFN_SRC 0 {vrefn}
+RREFP  VREFP_SRC VREFP  10
+RREFN  VREFN_SRC VREFN  10
+RREFPQ VREFP_SRC VREFPQ 10
+RREFNQ VREFN_SRC VREFNQ 10
+
+* ------------------------------------------------------------------------------
+* Sampling switches and arrays, every bit in its VCM state
+* ------------------------------------------------------------------------------
+* UPk and DOWNk low: the A halves at VREFP, the B halves at VREFN
 XBSP  VINP TOPP SAMPLE SAMPLE_B VDD 0 bootstrap
 XBSN  VINN TOPN SAMPLE SAMPLE_B VDD 0 bootstrap
-XCTP  TOPP 0 cap_cmim w=37.8u l=37.8u
-XCTN  TOPN 0 cap_cmim w=37.8u l=37.8u
+XDACP TOPP VREFP VREFN 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD 0 dac
+XDACN TOPN VREFP VREFN 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD 0 dac
 XBSPQ VINPQ TOPPQ SAMPLEQ SAMPLE_BQ VDD 0 bootstrap
 XBSNQ VINNQ TOPNQ SAMPLEQ SAMPLE_BQ VDD 0 bootstrap
-XCTPQ TOPPQ 0 cap_cmim w=37.8u l=37.8u
-XCTNQ TOPNQ 0 cap_cmim w=37.8u l=37.8u
+XDACPQ TOPPQ VREFPQ VREFNQ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD 0 dac
+XDACNQ TOPNQ VREFPQ VREFNQ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD 0 dac
 
 * ------------------------------------------------------------------------------
 * Clocks through 50 ohm and kit buffers, the quiet copy's CLKC held low
@@ -125,12 +148,12 @@ let vtop = v(TOPP) - v(TOPN)
 let vquiet = v(TOPPQ) - v(TOPNQ)
 let vkick = vtop - vquiet
 let tslot = tslot_cs
-let kick = vector(8)
-let settle = vector(8)
-let total = vector(8)
+let kick = vector(10)
+let settle = vector(10)
+let total = vector(10)
 let valid = 1
 let slot = 0
-while slot < 8
+while slot < 10
   let tfrom = t0_cs + slot*tslot
 
   * a failed meas keeps its old value, so each starts from a sentinel
@@ -172,14 +195,16 @@ end
 let kick_1m_mv = max(kick[0], kick[1])
 let kick_10m_mv = max(kick[2], kick[3])
 let kick_100m_mv = max(kick[4], kick[5])
-let kick_780m_mv = max(kick[6], kick[7])
-let kick_mv = max(max(kick_1m_mv, kick_10m_mv), max(kick_100m_mv, kick_780m_mv))
+let kick_200m_mv = max(kick[6], kick[7])
+let kick_780m_mv = max(kick[8], kick[9])
+let kick_mv = max(max(max(kick_1m_mv, kick_10m_mv), max(kick_100m_mv, kick_200m_mv)), kick_780m_mv)
 let settle_mv = vecmax(settle)
 let total_mv = vecmax(total)
 if valid = 1
   echo "kick_1m_mv = $&kick_1m_mv"
   echo "kick_10m_mv = $&kick_10m_mv"
   echo "kick_100m_mv = $&kick_100m_mv"
+  echo "kick_200m_mv = $&kick_200m_mv"
   echo "kick_780m_mv = $&kick_780m_mv"
   echo "kick_mv = $&kick_mv"
   echo "settle_mv = $&settle_mv"

@@ -19,7 +19,10 @@
 * XM10 cuts the tail off together with the cascodes. A tail left on after LAT
 * pulls XN, XP and CS to ground, and the pair's channel charge then drags both
 * preamplifier outputs down, the high one by up to 150 mV, which the steered
-* preamplifier device passes to one top plate at large inputs.
+* preamplifier device passes to one top plate at large inputs. XM10 sits at CS
+* and XM5 below it, so that XM5's long channel, which CLKC's falling edge
+* pulls down, hangs on TS while XM10 is off rather than on CS and through the
+* pair on the preamplifier outputs.
 
 .subckt dynamp INP INN LP LN CLKC LAT VDD VSS
 
@@ -31,8 +34,8 @@ XM1A  XN      INP     CS      VSS  sg13_lv_nmos w=1.5u l=0.2u  ng=2 as=0.51p ad=
 XM1B  XN      INP     CS      VSS  sg13_lv_nmos w=1.5u l=0.2u  ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u ; diagonal partner of XM1A
 XM2A  XP      INN     CS      VSS  sg13_lv_nmos w=1.5u l=0.2u  ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u ; matches XM1A, about 1.7 mV offset after preamp gain
 XM2B  XP      INN     CS      VSS  sg13_lv_nmos w=1.5u l=0.2u  ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u ; diagonal partner of XM2A
-XM5   CS      CLKC    TS      VSS  sg13_lv_nmos w=0.5u l=1u    as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; long, about 50 uA at tt sets the integration rate
-XM10  TS      LATB    VSS     VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; off with the cascodes, small beside XM5's resistance
+XM10  CS      LATB    TS      VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; off with the cascodes, small beside XM5's resistance
+XM5   TS      CLKC    VSS     VSS  sg13_lv_nmos w=0.5u l=1u    as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; long, about 50 uA at tt sets the integration rate
 
 * ------------------------------------------------------------------------------
 * Cascodes

@@ -319,7 +319,7 @@ sink = mos(9.2, 46.0, 2.0, 1.0, ["VSS", "TAIL"] * 3 + ["VSS"], ["VBN"] * 6)
 clamp = mos(-9.0, 48.0, 0.3, 0.13, ["OUTP", "VDD", "OUTN"], ["VDD", "VDD"])
 m1(clamp.s[1] - WIRE1 / 2, clamp.pad0, clamp.s[1] + WIRE1 / 2, clamp.y0)
 
-track(46.4, [(pair.s[i], 1) for i in (0, 1, 3, 5, 7, 9, 10)] + [(5.85, 2), (steer.s[2], 1)])
+track(46.4, [(pair.s[i], 1) for i in (0, 1, 3, 5, 7, 9, 10)] + [(steer.s[2], 1)])
 strip_to(clamp, 0, 48.6, via=0)
 strip_to(clamp, 2, 49.6, via=0)
 track(48.6, [(clamp.s[0], 1), (pair.s[4], 1), (pair.s[6], 1), (-0.8, 2)])
@@ -337,6 +337,19 @@ track(47.4, [(steer.s[1], 1), (steer.s[3], 1)] + [(sink.s[i], 1) for i in (1, 3,
 track(48.4, [(steer.s[0], 1), (steer.s[4], 1), (XVDD, 2)])
 track(46.4, [(sink.s[i], 1) for i in (0, 2, 4, 6)] + [(XVSS, 2)])
 
+# common-source pull-up XM6 above the tail, in a well of its own: the common
+# source stays inside the preamplifier, away from the latch's switching nets,
+# whose edges it would otherwise hand to the steered input device
+cs_up = mos(11.0, 49.5, 2.0, 0.13, ["CS", "VDD"], ["SAMPLEB"])
+rect(PSD, cs_up.x0 - 0.3, cs_up.pad0 - 0.05, cs_up.x1 + 0.3, cs_up.y1 + 0.3)
+tap(10.9, 52.3, 11.9, 52.6, "n")
+rect(NWELL, 10.4, 48.6, 12.4, 53.0)
+m1(cs_up.s[1] - WIRE1 / 2, cs_up.y1, cs_up.s[1] + WIRE1 / 2, 52.6)
+track(52.45, [(11.4, 1), (XVDD, 2)])
+strip_to(steer, 2, 51.9)
+strip_to(cs_up, 0, 51.9)
+track(51.9, [(steer.s[2], 1), (cs_up.s[0], 1)])
+
 # ------------------------------------------------------------------------------
 # Dynamic amplifier: cross quad, cascodes above in the order of the row below
 # ------------------------------------------------------------------------------
@@ -348,9 +361,10 @@ quad_tb = mos(-2.33, 57.9, 0.75, 0.2, ["CSD", "XP", "CSD"], ["OUTN", "OUTN"])
 quad_ta = mos(0.87, 57.9, 0.75, 0.2, ["CSD", "XN", "CSD"], ["OUTP", "OUTP"])
 casc_b = mos(-3.26, 60.4, 1.0, 0.13, ["LP", "XP"], ["LATBD"])
 casc_a = mos(2.45, 60.4, 1.0, 0.13, ["XN", "LN"], ["LATBD"])
-# tail switch XM5 on CLKC, XM10 on LATB beside it and in series below it
-tail_d = mos(3.5, 54.0, 0.5, 1.0, ["CSD", "TS"], ["CLKC"])
-tail_s = mos(5.6, 54.0, 1.0, 0.13, ["TS", "VSS"], ["LATBD"])
+# tail: XM10 on LATB at the common source, XM5 on CLKC beside it and in series
+# below it, so that CLKC's edges land on TS
+tail_s = mos(3.5, 54.0, 1.0, 0.13, ["CSD", "TS"], ["LATBD"])
+tail_d = mos(4.6, 54.0, 0.5, 1.0, ["TS", "VSS"], ["CLKC"])
 
 # OUTP and OUTN from the loads, mirrored about the axis
 riser(-0.8, top, 55.9)
@@ -363,23 +377,26 @@ track(55.9, [(-0.8, 2), (padx(quad_ta, 0), 1)])
 track(57.16, [(0.8, 2), (padx(quad_tb, 0), 1)])
 
 # common source
-track(54.35, [(x, 1) for x in quad_ba.s[0::2] + quad_bb.s[0::2]] + [(0.0, 2), (tail_d.s[0], 1)])
+track(54.35, [(x, 1) for x in quad_ba.s[0::2] + quad_bb.s[0::2]] + [(0.0, 2), (tail_s.s[0], 1)])
 track(58.25, [(x, 1) for x in quad_tb.s[0::2] + quad_ta.s[0::2]] + [(0.0, 2)])
 riser(0.0, 54.35, 58.25)
-m1(tail_d.s[1] - WIRE1 / 2, 54.1, tail_s.s[0] + WIRE1 / 2, 54.31)
-track(54.35, [(tail_s.s[1], 1), (XVSS, 2)])
+m1(tail_s.s[1] - WIRE1 / 2, 54.1, tail_d.s[0] + WIRE1 / 2, 54.31)
+track(54.35, [(tail_d.s[1], 1), (XVSS, 2)])
 
-# XN and XP cross over between the rows, between OUTP's and OUTN's crossings
+# XN and XP cross over between the rows, between OUTP's and OUTN's crossings.
+# Each output runs beside the drain of the other side's device, XP by OUTP and
+# XN by OUTN, so their coupling cancels some of the pair's own gate-drain
+# capacitance rather than adding to it.
 for dev, y in ((quad_ba, 55.1), (quad_bb, 55.1), (quad_ta, 59.0), (quad_tb, 59.0)):
     strip_to(dev, 1, y, via=0)
 stack(quad_ba.s[1], 55.1)
 stack(quad_bb.s[1], 55.1)
-riser(quad_ba.s[1], 55.1, 56.32)
-riser(quad_bb.s[1], 55.1, 56.74)
-track(56.32, [(quad_ba.s[1], 2), (2.6, 2)])
-track(56.74, [(quad_bb.s[1], 2), (-2.6, 2)])
-riser(2.6, 56.32, 60.9)
-riser(-2.6, 56.74, 60.9)
+riser(quad_ba.s[1], 55.1, 56.74)
+riser(quad_bb.s[1], 55.1, 56.32)
+track(56.74, [(quad_ba.s[1], 2), (2.6, 2)])
+track(56.32, [(quad_bb.s[1], 2), (-2.6, 2)])
+riser(2.6, 56.74, 60.9)
+riser(-2.6, 56.32, 60.9)
 track(59.0, [(2.6, 2), (quad_ta.s[1], 1)])
 track(59.0, [(-2.6, 2), (quad_tb.s[1], 1)])
 stack(casc_a.s[0], 60.9)
@@ -398,8 +415,9 @@ m1(eq.s[1], 60.78, casc_a.s[0], 60.99)
 track(eq.pady, [(-4.45, 2), (padx(eq, 0), 1), (4.45, 2)])
 
 track(casc_b.pady, [(padx(casc_b, 0), 1), (padx(casc_a, 0), 1), (7.1, 2), (8.37, 2)])
-track(tail_s.pady, [(padx(tail_s, 0), 1), (7.1, 2)])
-riser(7.1, tail_s.pady, casc_b.pady)
+pad_to(tail_s, 0, 53.0)
+track(53.0, [(padx(tail_s, 0), 1), (7.1, 2)])
+riser(7.1, 53.0, casc_b.pady)
 
 # ------------------------------------------------------------------------------
 # Latch and logic rows
@@ -413,7 +431,7 @@ RAIL = PBOT + 3.48
 
 # stacks on PMOS strips, and tracks above the PMOS row
 PS0, PS1, PS2, PS3 = PBOT + 0.25, PBOT + 0.4, PBOT + 0.5, PBOT + 0.7
-C_COMP, C_CSL, C_LATCH, C_CSP = PBOT + 1.61, PBOT + 2.03, PBOT + 2.45, PBOT + 2.87
+C_COMP, C_CSL, C_LATCH = PBOT + 1.61, PBOT + 2.03, PBOT + 2.45
 
 
 def nrow(x0, w, l, strips, gates):
@@ -468,10 +486,9 @@ latbd_n = nrow(8.22, 0.5, 0.13, ["LATBD", "VSS"], ["LAT"])
 latbd_p = prow(8.22, 1.0, 0.13, ["LATBD", "VDD"], ["LAT"])
 smp_n = nrow(9.53, 0.5, 0.13, ["SAMPLEB", "VSS"], ["SAMPLE"])
 smp_p = prow(9.53, 1.0, 0.13, ["SAMPLEB", "VDD"], ["SAMPLE"])
-cs_up = prow(10.84, 2.0, 0.13, ["CSP", "VDD"], ["SAMPLEB"])
 
 pdevs = [d1_p, d2_p, nand_p, drv_p, sr_p, bp2_p, bp1_p, bn1_p, bn2_p, sr_p2,
-         core_p, pull_l, pull_r, reset_p, reset_n, latbd_p, smp_p, cs_up]
+         core_p, pull_l, pull_r, reset_p, reset_n, latbd_p, smp_p]
 ndevs = [d1_n, d2_n, nand_n, drv_n, sr_n, bp2_n, bp1_n, bn1_n, bn2_n, sr_n2,
          core_n, latbd_n, smp_n]
 
@@ -608,15 +625,10 @@ track(T3, [(gate[(smp_n, 0)], 1), (10.5, 2)])
 stack(smp_n.s[0], 64.75)
 stack(smp_p.s[0], PS2)
 riser(smp_n.s[0], 45.1, PS2)
-track(LAT_P, [(smp_n.s[0], 2), (padx(cs_up, 0), 1)])
-
-# preamplifier common source to its pull-up
-strip_to(cs_up, 0, C_CSP, via=0)
-track(C_CSP, [(5.85, 2), (cs_up.s[0], 1)])
-riser(5.85, 46.4, C_CSP)
+track(cs_up.pady, [(smp_n.s[0], 2), (padx(cs_up, 0), 1)])
 
 # CLKC down to the dynamic amplifier's tail
-stack(4.45, tail_d.pady)
+track(tail_d.pady, [(4.45, 2), (padx(tail_d, 0), 1)])
 riser(4.45, tail_d.pady, T3)
 
 # an idle mirror of that riser keeps CLKC's coupling to LP and LN equal
