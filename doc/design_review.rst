@@ -237,3 +237,10 @@ repair and the bench that covers each.
      - high
      - PMOS equaliser across XN and XP while CLKC is low.
      - adc_dc carry codes, conversion_inl_ff_low
+   * - 17
+     - comp_kick's top plates were bare capacitors. On the arrays the
+       kickback was 0.466 mV at ss_hot.
+     - high
+     - Preamplifier pull-up beside its tail, dynamic-amplifier tail
+       order swapped, XN and XP crossed the other way.
+     - comp_kick on the arrays

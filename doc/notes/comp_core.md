@@ -21,7 +21,7 @@ LAT is the AND of CLKC and CLKC delayed by four inverters, so it rises 175 to 37
 
 LP and LN are back within 5% of VDD 450 ps after CLKC falls at the slowest corner (ss_hot), inside the 1 ns allowed for reset.
 
-XM10, on LATB under the tail switch, ends the integration together with the cascodes. XN, XP and the pair's common source then stay where LAT found them until CLKC falls, when XM11 shorts XN to XP, so the next decision starts from equal drains whatever this one was (comp_memory.md). A tail left on until CLKC falls pulls all three to ground, and the pair's channel charge drags both preamplifier outputs down, which a steered preamplifier passes to one top plate (comp_kick_full_scale.md).
+XM10, on LATB between the pair's common source and the tail switch, ends the integration together with the cascodes. XN, XP and the pair's common source then stay where LAT found them until CLKC falls, when XM11 shorts XN to XP, so the next decision starts from equal drains whatever this one was (comp_memory.md). A tail left on until CLKC falls pulls all three to ground, and the pair's channel charge drags both preamplifier outputs down, which a steered preamplifier passes to one top plate (comp_kick_full_scale.md).
 
 ## 3 Devices
 
@@ -32,7 +32,7 @@ The table below lists the sizes of the dynamic amplifier and the latch. Every le
 | dynamp | XM1A, XM1B, XM2A, XM2B | input pair as a cross quad, ng = 2 a unit | 1.5 um / 0.2 um a unit |
 | dynamp | XM3, XM4 | cascodes | 1 um |
 | dynamp | XM5 | tail switch on CLKC | 0.5 um / 1 um |
-| dynamp | XM10 | tail cut-off on LATB, under XM5 | 1 um |
+| dynamp | XM10 | tail cut-off on LATB, between the common source and XM5 | 1 um |
 | dynamp | XM6, XM7 | PMOS resets | 1 um |
 | dynamp | XM11 | PMOS equaliser of XN and XP on CLKC | 0.5 um |
 | latch | XM1 to XM4 | cross-coupled inverters | PMOS 2 um, NMOS 2 um |
