@@ -12,61 +12,67 @@ compare it with the schematic of the same cells (cells/comp_core.sp with the
 cross-quad dynamic amplifier, without the estimated wire loads that the drawn
 core no longer carries).
 
-Both columns come from the same commands on the tree of commit 90bfd59.
-The extracted columns are the ``.ci/run`` of that commit, and the schematic
-columns ``signoff sim signoff/nevo_latch.toml comp_tdec comp_kick
---schematic`` and ``signoff sim signoff/nevo_latch.toml comp_offset
---schematic`` (30 fixed-seed mismatch samples at each slow corner).
+The extracted columns come from ``signoff sim signoff/nevo_latch.toml
+comp_tdec comp_noise``, ``signoff sim signoff/nevo_latch.toml comp_kick`` and
+``signoff sim signoff/nevo_latch.toml comp_offset`` (30 fixed-seed mismatch
+samples at each slow corner) on the cells and layout of commit f47032a, and
+the schematic column of decision time from ``signoff sim
+signoff/nevo_latch.toml comp_tdec --schematic`` on the same cells. comp_kick
+and comp_offset were not run on the schematic of these cells, so their
+schematic columns are left empty.
 
 2 Decision time and kickback
 ============================
 
 The table below gives decision time at 1 mV and kickback, the largest over
-+-1, +-10 and +-100 mV and +-0.78 V, at every corner.
++-1, +-10, +-100 and +-200 mV and +-0.78 V with the comparator on the arrays,
+at every corner.
 
 ==========  ==============  ==============  ==============  ==============
 Corner      tdec_ns,        tdec_ns,        kick_mv,        kick_mv,
             schematic       extracted       schematic       extracted
 ==========  ==============  ==============  ==============  ==============
-tt          0.480           0.617           0.235           0.224
-ss_cold     0.963           1.202           0.169           0.271
-ss_hot      0.810           1.058           0.192           0.209
-ff_hot      0.346           0.448           0.311           0.271
+tt          0.484           0.621           .               0.219
+ss_cold     0.973           1.181           .               0.178
+ss_hot      0.824           1.087           .               0.158
+ff_hot      0.362           0.469           .               0.291
 ==========  ==============  ==============  ==============  ==============
 
 The limits are 1.8 ns and 0.4 mV, and both are met at every corner on the
-extracted core. The extraction adds 144.0 fF of wiring (comp_core.wiring_fF),
-which makes every decision 25 to 31% slower. How the increase divides among
-the core's nets was not measured. At ss_cold the core takes 1.202 ns against
-the 1.0 ns target of the bit-cycle budget, which leaves 0.60 ns of the 1.8 ns
-limit. The kickback is largest at +-0.78 V on the extracted core at tt,
-ss_cold and ss_hot and at +-100 mV at ff_hot. On the extracted core at
-+-0.78 V the preamplifier's own settling moves the top plates by 0.72, 0.21,
-1.86 and 0.52 mV (settle_mv), against 0.43, 0.09, 1.19 and 0.33 mV on the
-schematic, because the extraction loads the steered output and slows it.
+extracted core. The extraction adds 142.9 fF of wiring, which makes every
+decision 21 to 32% slower. How the increase divides among the core's nets was
+not measured. At ss_cold the core takes 1.181 ns against the 1.0 ns target
+of the bit-cycle budget, which leaves 0.62 ns of the 1.8 ns limit. The
+kickback is largest at +-0.2 V at tt, ss_cold and ff_hot and at +-0.78 V at
+ss_hot. At +-0.78 V the preamplifier's own settling moves the top plates by
+0.65, 0.18, 1.63 and 0.47 mV (settle_mv). The extraction's couplings of the
+preamplifier's common source and outputs set most of the kickback on the
+arrays (doc/notes/comp_kick_arrays.md).
 
 3 Offset
 ========
 
 The table below gives the offset over 30 fixed-seed mismatch samples at each
-slow corner.
+slow corner, on the extracted core.
 
-==========  ==============  ==============  ==============  ==============
-Corner      mean, mV,       mean, mV,       sigma, mV,      sigma, mV,
-            schematic       extracted       schematic       extracted
-==========  ==============  ==============  ==============  ==============
-ss_cold     -0.99           0.53            2.18            2.56
-ss_hot      -0.76           0.84            3.08            3.69
-==========  ==============  ==============  ==============  ==============
+==========  ==============  ==============
+Corner      mean, mV        sigma, mV
+==========  ==============  ==============
+ss_cold     -0.15           2.17
+ss_hot      -0.45           3.42
+==========  ==============  ==============
 
 The limit is 4 mV sigma. Without mismatch the extracted core has an offset of
--0.094 mV at tt against -0.031 mV on the schematic (``--samples 0``), one
-bisection step of comp_offset apart, so the layout adds under 0.1 mV of
-systematic offset (doc/notes/comp_core_layout_balance.md). The sigmas and the
-means differ by more than that between the two netlists with the same seeds,
-because a netlist's devices draw their mismatch in its own order, and a sigma
+-0.156 mV at tt against -0.031 mV on the schematic (``--samples 0``, commit
+f47032a), two bisection steps of comp_offset apart, so the layout adds about
+0.13 mV of systematic offset (doc/notes/comp_core_layout_balance.md). On the
+core before its last redraw (cells and layout of commit 90bfd59) the
+schematic gave sigmas of 2.18 and 3.08 mV and the extraction 2.56 and
+3.69 mV. The sigmas and the means differ by more than the systematic offset
+between two netlists with the same seeds, because a netlist's devices draw their mismatch in its own order, and a sigma
 of 30 samples moves by about 13% from one draw to another. The equaliser of
 the dynamic amplifier's drains (doc/notes/comp_memory.md) changes the draw of
-every device after it. With the draw held, it costs little: the schematic
-with the equaliser's gate tied to VDD, so that it never conducts, gives
-2.98 mV at ss_hot against 3.08 mV with it working, from the same 30 seeds.
+every device after it. With the draw held, it cost little on those cells: the
+schematic with the equaliser's gate tied to VDD, so that it never conducts,
+gave 2.98 mV at ss_hot against 3.08 mV with it working, from the same 30
+seeds.

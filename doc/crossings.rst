@@ -49,22 +49,25 @@ Bootstrap device voltage, V (boot_stress)  <= 1.65  1.586    1.400    1.531    1
 
 The benches that hold the comparator were run again on the cells as they
 stand, the comparator core extracted from layout/comp_core.py. Each case's
-benches ran in one ``signoff sim tools/crossings.toml comp_tdec comp_kick
+benches ran as ``signoff sim tools/crossings.toml comp_tdec comp_kick
 preamp_op dac_step OPTIONS``, the benches of ``make crossings``, on the cells
-and benches of commit a172506. preamp_op simulates the preamplifier and the
-dynamic amplifier as schematics. A missed row is marked "missed".
+and benches of commit f47032a, comp_kick in a run of its own. The ss_cold
+column, a corner of signoff/nevo_latch.toml, comes from the ``.ci/run`` of commit
+3a345e4, whose cells equal those of f47032a.
+preamp_op simulates the preamplifier and the dynamic amplifier as schematics.
+A missed row is marked "missed".
 
 ===========================================  =======  =======  ============  ============  =======  =======
 Figure (bench)                               Limit    ss_cold  ff_low        ff_cold       ss_bcs   ff_wcs
 ===========================================  =======  =======  ============  ============  =======  =======
-Step residue at CLKC, LSB (dac_step)         <= 0.25  0.026    0.065         0.011         0.021    0.015
-Decision time at 1 mV, ns (comp_tdec)        <= 1.8   1.202    0.645         0.389         1.202    0.445
-Kickback, mV (comp_kick)                     <= 0.4   0.271    0.209         0.327         0.322    0.241
-Top-plate settling, mV (comp_kick)           .        0.214    1.278         0.091         0.174    0.577
+Step residue at CLKC, LSB (dac_step)         <= 0.25  0.027    0.060         0.011         0.022    0.015
+Decision time at 1 mV, ns (comp_tdec)        <= 1.8   1.181    0.683         0.386         1.175    0.465
+Kickback, mV (comp_kick)                     <= 0.4   0.178    0.165         0.334         0.190    0.279
+Top-plate settling, mV (comp_kick)           .        0.178    1.145         0.088         0.142    0.527
 Preamplifier gain (preamp_op)                4 to 6   5.28     4.09          6.17 missed   5.14     4.57
 Preamplifier tail, uA (preamp_op)            <= 100   38.5     79.2          63.4          48.8     67.6
 Preamplifier output common mode, V           >= 0.73  0.853    0.690 missed  1.013         0.843    0.914
-Preamplifier time constant, ns (preamp_op)   <= 0.3   0.236    0.160         0.187         0.193    0.200
+Preamplifier time constant, ns (preamp_op)   <= 0.3   0.236    0.160         0.187         0.192    0.200
 ===========================================  =======  =======  ============  ============  =======  =======
 
 The top-plate settling is comp_kick's settle_mv, the preamplifier settling
@@ -118,7 +121,7 @@ at ff_wcs, against 13% at ff_hot, the largest of the four corners in
 doc/notes/bias_en_overshoot.md. No row bounds it, and the start-up time stays
 below 0.11 us in both cases.
 
-dac_step keeps 0.065 LSB at ff_low, the largest residue of any case, from
+dac_step keeps 0.060 LSB at ff_low, the largest residue of any case, from
 the b9 step. The preamplifier's output common mode is lowest in the same case.
 
 The dac_step delays run from CLK at the logic's inverter input, crossing VDD/2,

@@ -120,9 +120,15 @@ released, and discard the first conversion.
 5.1 Transistor-level figures
 ----------------------------
 
-The table below gives each figure at every corner simulated, from the
-``.ci/run`` of commit 90bfd59 on a clean clone (``signoff run
-signoff/nevo_latch.toml``, spec/values.csv of that run). The last column says
+The table below gives each figure at every corner simulated. The comparator
+rows (decision time, kickback, noise, offset), fe_linearity, dac_step,
+boot_stress, bias_start, preamp_op and the sine fit error come from the
+``.ci/run`` of commit 3a345e4 on a clean clone (``signoff run
+signoff/nevo_latch.toml``), on the redrawn core. In that run adc_dc and
+adc_power ran out of their time-outs on a machine loaded with other
+simulations and gave no figure, so the INL, gain error and power rows still
+give the ``.ci/run`` of commit 90bfd59, on the core before its redraw
+(doc/notes/comp_kick_arrays.md). The last column says
 which netlist carries the comparator core ("none" for a bench without it).
 signoff's report labels every row of this configuration "schematic", but each
 run that holds comp_core simulated its Magic extraction, as the run's
@@ -133,19 +139,19 @@ offset_sigma at the two slow corners.
 =======================================  ==========  ========  ========  ========  ========  ==========
 Figure (bench)                           Limit       tt        ss_cold   ss_hot    ff_hot    Core
 =======================================  ==========  ========  ========  ========  ========  ==========
-Decision time at 1 mV, ns (comp_tdec)    <= 1.8      0.617     1.202     1.058     0.448     extracted
-Kickback, mV (comp_kick)                 <= 0.4      0.224     0.271     0.209     0.271     extracted
-Noise, mV rms, .noise estimate           <= 0.5      0.217     0.174     0.272     0.280     schematic
-Offset sigma of 30 samples, mV           <= 4        .         2.56      3.69      .         extracted
+Decision time at 1 mV, ns (comp_tdec)    <= 1.8      0.621     1.181     1.087     0.469     extracted
+Kickback, mV (comp_kick)                 <= 0.4      0.219     0.178     0.158     0.291     extracted
+Noise, mV rms, .noise estimate           <= 0.5      0.217     0.173     0.273     0.280     schematic
+Offset sigma of 30 samples, mV           <= 4        .         2.17      3.42      .         extracted
 INL from endpoint line, LSB (adc_dc)     <= 2        0.392     0.419     0.419     0.384     extracted
 Gain error, % (adc_dc)                   -5 to 5     2.32      2.11      2.11      2.54      extracted
-Sine fit error, LSB (adc_sine)           <= 3        0.428     .         .         .         extracted
+Sine fit error, LSB (adc_sine)           <= 3        0.552     .         .         .         extracted
 Power, mW (adc_power)                    <= 0.5      0.299     .         .         .         extracted
 Bias start-up time, us (bias_start)      <= 2        0.140     0.330     0.129     0.055     none
 Bias reference, uA (bias_start)          >= 5        10.16     7.14      9.46      14.28     none
-Front-end residue, LSB (fe_linearity)    <= 0.25     0.042     0.026     0.027     0.066     extracted
+Front-end residue, LSB (fe_linearity)    <= 0.25     0.042     0.026     0.026     0.065     extracted
 Top-plate parasitics, % of array         <= 3        2.43      2.22      2.23      2.69      extracted
-Step residue at CLKC, LSB (dac_step)     <= 0.25     0.018     0.026     0.009     0.015     extracted
+Step residue at CLKC, LSB (dac_step)     <= 0.25     0.018     0.027     0.009     0.016     extracted
 Bootstrap device voltage, V              <= 1.65     1.530     1.586     1.514     1.523     none
 Preamplifier gain (preamp_op)            4 to 6      5.06      5.28      4.12      4.44      schematic
 Preamplifier tail, uA                    <= 100      58.5      38.5      54.1      85.3      schematic
@@ -155,15 +161,18 @@ Preamplifier time constant, ns           <= 0.3      0.203     0.236     0.218  
 
 comp_noise and preamp_op instantiate the preamplifier and the dynamic
 amplifier directly, so they simulate the schematic of those cells, as the
-noise row allows. The kickback is the largest over inputs of +-1, +-10 and
-+-100 mV and +-0.78 V, taken against an equal front end whose comparator does
-not evaluate. It is largest at +-0.78 V at three corners and at +-100 mV at
-ff_hot, and at +-1 mV it is 0.008 to 0.013 mV. At +-0.78 V the preamplifier
-is still settling from its turn-on at the sampling instant when b9 is
-decided, and its steered input device moves the top plates by 0.72, 0.21,
-1.86 and 0.52 mV (tt, ss_cold, ss_hot, ff_hot) over the same window with or
-without a decision. That settling is not kickback, no row bounds it, and the
-converter benches carry it (doc/notes/comp_kick_full_scale.md).
+noise row allows. The kickback is the largest over inputs of +-1, +-10,
++-100 and +-200 mV and +-0.78 V, with each comparator input on its array as
+nevo_latch wires it (the dac cell with every bit in its VCM state, the
+references through 10 ohm), taken against an equal front end whose comparator
+does not evaluate. It is largest at +-0.2 V at tt, ss_cold and ff_hot and at
++-0.78 V at ss_hot, and at +-1 mV it is 0.013 to 0.019 mV. At +-0.78 V the
+preamplifier is still settling from its turn-on at the sampling instant when
+b9 is decided, and its steered input device moves the top plates by 0.65,
+0.18, 1.63 and 0.47 mV (tt, ss_cold, ss_hot, ff_hot) over the same window
+with or without a decision. That settling is not kickback, no row bounds it,
+and the converter benches carry it (doc/notes/comp_kick_full_scale.md,
+doc/notes/comp_kick_arrays.md).
 
 adc_dc converts eight levels over the range, a repeat of the lowest after the
 full-scale step, and the six codes around each b8 and b7 carry (253 to 258,
@@ -178,8 +187,8 @@ shrinks the DAC's reach. The sine fit error of adc_sine moves between 0.2 and
 1.6 LSB with the integration error of its reltol of 1e-3 in the last bit's
 decision (doc/notes/adc_sine_last_bit.md); the row's limit is 3 LSB.
 
-The extracted core decides 25 to 31% more slowly than its schematic, and at
-ss_cold it takes 1.202 ns against the 1.0 ns target of the bit-cycle budget,
+The extracted core decides 21 to 32% more slowly than its schematic, and at
+ss_cold it takes 1.181 ns against the 1.0 ns target of the bit-cycle budget,
 within the 1.8 ns limit. doc/comp_core_extracted.rst compares the two netlists
 row by row.
 
@@ -187,7 +196,11 @@ row by row.
 --------
 
 The SNDR comes from the model (doc/model.rst), one run at each corner without
-mismatch and one for each of five mismatch samples, in the same CI run. Each
+mismatch and one for each of five mismatch samples. The table below is the
+``.ci/run`` of commit 90bfd59, on the core before its redraw. In the
+``.ci/run`` of commit 3a345e4, on the redrawn core, the worst SNDR was
+59.17 dB (ff_hot, sample 5), the largest model_agreement 4.31% (ss_cold) and
+the worst tracking -84.7 dBc. Each
 run simulates the comparator (offset, decision time against input, kickback
 for each sign and input size, noise), both arrays (every bit's step for each sign, settling and top-plate
 capacitance) and the sampling switches' tracking on its own devices, with
@@ -283,7 +296,7 @@ temperature and passive corners that the ranges allow. doc/crossings.rst gives
 the figures. The preamplifier misses its output common mode (0.690 V) at ff,
 1.08 V and 105 C and its gain (6.17) at ff, 1.32 V and -40 C, and both stand
 as open items. The comparator meets its rows in every case, with a kickback of
-at most 0.327 mV (ff, 1.32 V, -40 C). The converter's held inputs and carry
+at most 0.334 mV (ff, 1.32 V, -40 C). The converter's held inputs and carry
 codes are also a row at ff, 1.08 V and 105 C, which CI runs
 (conversion_inl_ff_low, 0.384 LSB in the run of section 5.1).
 

@@ -61,8 +61,12 @@ then still shows the previous decision. Each decision then moves the floating
 top plates by the change that the fit slots of its sign left at the end of
 their reset, interpolated in the logarithm of the input's size between the
 slot sizes and held beyond 3 and 100 mV. The model's kick_mv is the largest change within any slot. The
-slots reach 100 mV, and comp_kick bounds the kickback of the evaluate and
-reset cycle up to +-0.78 V.
+slots reach 100 mV. model_comparator loads the comparator with 2.15 pF
+capacitors to ground, and the model uses the change left at the end of reset,
+once no current flows through the arrays' drivers. comp_kick bounds the
+largest change within the evaluate and reset cycle with the comparator on the
+arrays, where that current's drop adds to the charge step while it flows, up
+to +-0.78 V.
 
 2.2 Arrays and front end
 ------------------------

@@ -21,14 +21,14 @@ Every analog block is a hand-written SPICE subcircuit on the kit's transistors, 
 
 ## 2 Results
 
-The table below gives each row of the specification with its figure, the worst over the corners and samples that the row names. All figures come from one `.ci/run` of commit 90bfd59 on a clean clone (`signoff run signoff/nevo_latch.toml`). "Extracted" means that the comparator core is its extracted layout (capacitance only) and the other blocks are schematics, "schematic" that every block is a schematic with junction areas and estimated wire loads, and "model" that the figure comes from the Python model, whose blocks are simulated as in "extracted".
+The table below gives each row of the specification with its figure, the worst over the corners and samples that the row names. The comparator rows (decision time, kickback, noise, offset) come from the `.ci/run` of commit 3a345e4 on a clean clone (`signoff run signoff/nevo_latch.toml`), on the redrawn core; in that run adc_dc and adc_power ran out of their time-outs on a machine loaded with other simulations, so the converter rows and the model rows still give the `.ci/run` of commit 90bfd59, on the core before its redraw (there adc_sine gave 0.552 LSB and the model's worst SNDR was 59.17 dB). "Extracted" means that the comparator core is its extracted layout (capacitance only) and the other blocks are schematics, "schematic" that every block is a schematic with junction areas and estimated wire loads, and "model" that the figure comes from the Python model, whose blocks are simulated as in "extracted".
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| decision_time, 1 mV input | at most 1.8 ns | 1.202 ns | ss_cold | extracted, comp_tdec |
-| kickback, +-1 mV to +-0.78 V | at most 0.4 mV | 0.271 mV | ss_cold | extracted, comp_kick |
+| decision_time, 1 mV input | at most 1.8 ns | 1.181 ns | ss_cold | extracted, comp_tdec |
+| kickback, +-1 mV to +-0.78 V, on the arrays | at most 0.4 mV | 0.291 mV | ff_hot | extracted, comp_kick |
 | noise | at most 0.5 mV rms | 0.280 mV rms | ff_hot | schematic, comp_noise (.noise estimate) |
-| offset_sigma, 30 samples | at most 4 mV | 3.69 mV | ss_hot | extracted, comp_offset |
+| offset_sigma, 30 samples | at most 4 mV | 3.42 mV | ss_hot | extracted, comp_offset |
 | conversion_inl, held inputs and the six codes around each b8 and b7 carry | at most 2 LSB | 0.419 LSB | ss_cold, ss_hot | extracted, adc_dc (logic co-simulated) |
 | conversion_gain | -5 to 5 % | 2.54 % | ff_hot | extracted, adc_dc (logic co-simulated) |
 | conversion_sine | at most 3 LSB | 0.428 LSB | tt | extracted, adc_sine (logic co-simulated) |
@@ -44,7 +44,7 @@ The table below gives each row of the specification with its figure, the worst o
 | setup_slack, slow corner, 5% derate | at least 0 ns | 0.126 ns | slow Liberty, CLK 55% high | OpenROAD flow, sar_flow |
 | hold_slack, fast corner, 5% derate | at least 0 ns | 0.157 ns | fast Liberty | OpenROAD flow, sar_flow |
 
-The kickback is taken against an equal front end whose comparator does not evaluate. At +-0.78 V the preamplifier is still settling from its turn-on at the sampling instant when b9 is decided, and moves the top plates by up to 1.86 mV (ss_hot) with or without a decision; that settling is not kickback, and the converter rows carry it (doc/notes/comp_kick_full_scale.md). With the worst-corner SNDR of the model (59.05 dB, 9.52 effective bits) and the power at tt, the Walden figure of merit P / (2^ENOB fs) is 41 fJ per conversion step. The comparator's pair drains are shorted together during reset, so a decision does not depend on the one before; adc_dc converts the six codes around each b8 and b7 carry, where such a memory misses codes first, and gives every one of them its own code at every corner (doc/notes/comp_memory.md). signoff/comp_core.toml signs off the drawn core alone: DRC clean, LVS matched (68 devices), 2504.5 um2, and decision time at 1 mV on the extracted core of at most 1.202 ns over the four corners. doc/datasheet.rst gives every figure at every corner, doc/model.rst the model, doc/comp_core_extracted.rst the comparator rows on the schematic against the extracted core, and doc/crossings.rst the crossings of supply, temperature and passive corners, where the preamplifier misses two of its own rows (listed in signoff/pending).
+The kickback is taken with each comparator input on its array as nevo_latch wires it, every bit in its VCM state, against an equal front end whose comparator does not evaluate; it is largest at +-0.2 V (doc/notes/comp_kick_arrays.md). At +-0.78 V the preamplifier is still settling from its turn-on at the sampling instant when b9 is decided, and moves the top plates by up to 1.63 mV (ss_hot) with or without a decision; that settling is not kickback, and the converter rows carry it (doc/notes/comp_kick_full_scale.md). With the worst-corner SNDR of the model (59.05 dB, 9.52 effective bits) and the power at tt, the Walden figure of merit P / (2^ENOB fs) is 41 fJ per conversion step. The comparator's pair drains are shorted together during reset, so a decision does not depend on the one before; adc_dc converts the six codes around each b8 and b7 carry, where such a memory misses codes first, and gives every one of them its own code at every corner (doc/notes/comp_memory.md). signoff/comp_core.toml signs off the drawn core alone: DRC clean, LVS matched (68 devices), 2504.5 um2, and decision time at 1 mV on the extracted core of at most 1.202 ns over the four corners. doc/datasheet.rst gives every figure at every corner, doc/model.rst the model, doc/comp_core_extracted.rst the comparator rows on the schematic against the extracted core, and doc/crossings.rst the crossings of supply, temperature and passive corners, where the preamplifier misses two of its own rows (listed in signoff/pending).
 
 The project's own rows were met in the same run: conversion_inl at ff, 1.08 V, 105 C of 0.384 LSB (adc_dc, its carries in four runs), the sampling switches' tracking distortion at 5 MHz, -1 dBFS of at most -87.9 dBc (model), the front-end residue 0.066 LSB and top-plate parasitics 2.69% of the array (fe_linearity), the b9 and b8 step residue at the next CLKC rise 0.025 LSB with the DAC-bit clock gate in the path (dac_step), the largest bootstrap device voltage 1.586 V (boot_stress), a preamplifier gain of 4.12 to 5.28, a tail of 38 to 85 uA, an output common mode of at least 0.752 V and a time constant of at most 0.236 ns (preamp_op), and the logic's idle power of 0.048 mW (logic_idle). The logic draws 0.160 mW against its 0.1 mW share of the power budget after three recorded attempts (doc/attempts/), and stands in signoff/pending.
 

@@ -63,8 +63,8 @@ doc/datasheet.rst gives every figure of the comparator at every corner and doc/c
 
 ## 6 Open items
 
-Decision time at ss_cold is 1.202 ns on the extracted core (CI run of commit 90bfd59), over the 1.0 ns target of the bit-cycle budget and within the 1.8 ns limit. It is made of the LAT delay (about 370 ps), the latch's regeneration at 1.08 V and -40 C, and the three gates to the SR output. A stronger latch or a shorter delay at the slow corners would recover the target.
+Decision time at ss_cold is 1.181 ns on the extracted core (`signoff sim signoff/nevo_latch.toml comp_tdec` on commit f47032a), over the 1.0 ns target of the bit-cycle budget and within the 1.8 ns limit. It is made of the LAT delay (about 370 ps), the latch's regeneration at 1.08 V and -40 C, and the three gates to the SR output. A stronger latch or a shorter delay at the slow corners would recover the target.
 
-At full-scale input the preamplifier is still settling from its turn-on at the sampling instant when b9 is decided, and its steered device moves its top plate by up to 1.86 mV at ss_hot while it does (comp_kick's settle_mv, extracted, CI run of commit 90bfd59). This is not kickback, and the converter benches carry it.
+At full-scale input the preamplifier is still settling from its turn-on at the sampling instant when b9 is decided, and its steered device moves its top plate by up to 1.63 mV at ss_hot while it does (comp_kick's settle_mv, extracted, `signoff sim signoff/nevo_latch.toml comp_kick` on commit f47032a). This is not kickback, and the converter benches carry it.
 
 comp_noise and preamp_op instantiate the preamplifier and the dynamic amplifier directly, because their operating points hold nets that are internal to comp_core. They still simulate the schematic of those cells, while every bench that instantiates comp_core simulates its extraction.

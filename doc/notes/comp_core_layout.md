@@ -33,19 +33,19 @@ CLKC comes down to the dynamic amplifier on two mirrored Metal3 risers at x = -4
 
 ## 3 Results
 
-The figures below come from the `.ci/run` of commit 90bfd59 (`signoff run signoff/comp_core.toml`, SIGNOFF PASS, and `signoff run signoff/nevo_latch.toml`), apart from the offsets without mismatch, which come from `signoff sim signoff/nevo_latch.toml comp_offset --corner tt --samples 0` on the same tree, once as it is and once with `--schematic`.
+The figures below come from the tree of commit f47032a: `signoff run signoff/comp_core.toml` (SIGNOFF PASS), `signoff sim signoff/nevo_latch.toml comp_tdec` and `comp_kick`, and `signoff sim signoff/nevo_latch.toml comp_offset --corner tt --samples 0`, once as it is and once with `--schematic`.
 
 | Figure | Value | Source |
 |---|---|---|
 | DRC (kit KLayout deck) | clean | build/gds/comp_core.gds |
 | LVS | match, 68 devices, 35 nets | Magic and netgen |
 | Area (lvs figure) | 2504.5 um2 | comp_core.area_um2 |
-| Wiring capacitance | 144.0 fF | comp_core.wiring_fF, extracted |
-| tdec_ns, tt / ss_cold / ss_hot / ff_hot | 0.617 / 1.202 / 1.058 / 0.448 ns | extracted, comp_tdec |
-| kick_mv, tt / ss_cold / ss_hot / ff_hot | 0.224 / 0.271 / 0.209 / 0.271 mV | extracted, comp_kick |
-| vos_mv, tt, no mismatch | -0.094 mV | extracted, comp_offset |
+| Wiring capacitance | 142.9 fF | comp_core.wiring_fF, extracted |
+| tdec_ns, tt / ss_cold / ss_hot / ff_hot | 0.621 / 1.181 / 1.087 / 0.469 ns | extracted, comp_tdec |
+| kick_mv, tt / ss_cold / ss_hot / ff_hot | 0.219 / 0.178 / 0.158 / 0.291 mV | extracted, comp_kick on the arrays |
+| vos_mv, tt, no mismatch | -0.156 mV | extracted, comp_offset |
 | vos_mv, tt, no mismatch | -0.031 mV | schematic, comp_offset |
 
-comp_offset resolves 0.06 mV, so the layout adds under 0.1 mV of systematic offset. doc/comp_core_extracted.rst compares the extracted core with its schematic at every corner. comp_noise and preamp_op simulate the schematic of the preamplifier and the dynamic amplifier. The loads set the height of the core, so the space beside them is empty.
+comp_offset resolves 0.06 mV, so the layout adds about 0.13 mV of systematic offset. doc/comp_core_extracted.rst compares the extracted core with its schematic at every corner. comp_noise and preamp_op simulate the schematic of the preamplifier and the dynamic amplifier. The loads set the height of the core, so the space beside them is empty.
 
 The planted fault tests/faults/comp_core_pair_via.patch leaves out the Via1 on the right-hand INP pad of the preamplifier pair, and the same run reports it caught by lvs.

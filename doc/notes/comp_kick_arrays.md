@@ -4,7 +4,7 @@
 
 comp_kick loaded each comparator input with a 2.15 pF cap_cmim capacitor to ground. In the converter the top plate is the array, whose bottom plates reach the references only through the bits' drivers and the 10 ohm reference sources. A current that the comparator draws from a top plate flows through those drivers, and its drop across them adds to the charge step while it lasts. A bare capacitor has no such drop.
 
-With its top plates on the dac cell (every bit in its VCM state, references through 10 ohm) in both copies and slots at +-0.2 V added, comp_kick gave 0.466 mV at ss_hot on the released core (extracted, `signoff sim signoff/nevo_latch.toml comp_kick --corner ss_hot` on commit 6ef30cd with the bench of commit f47032a), against 0.209 mV with the bare capacitors and the 0.4 mV limit. Its largest slot was +-0.78 V (0.466 mV), with 0.300 mV at +-0.2 V. The same bench at the other corners is in section 4.
+With its top plates on the dac cell (every bit in its VCM state, references through 10 ohm) in both copies and slots at +-0.2 V added, comp_kick gave 0.466 mV at ss_hot on the released core (extracted, `signoff sim signoff/nevo_latch.toml comp_kick --corner ss_hot` on commit 6ef30cd with the bench of commit f47032a), against 0.209 mV with the bare capacitors and the 0.4 mV limit. Its largest slot was +-0.78 V (0.466 mV), with 0.300 mV at +-0.2 V. At ss_cold it gave 0.482 mV, and at tt and ff_hot 0.358 and 0.386 mV (section 4).
 
 ## 2 Cause
 
@@ -51,9 +51,11 @@ comp_kick as committed, on the released core (`signoff sim signoff/nevo_latch.to
 
 | Corner | released | kept | largest slot, kept | settle_mv, kept |
 |---|---|---|---|---|
-| tt | RELEASED_TT | 0.219 | +-0.2 V | 0.650 |
-| ss_cold | RELEASED_SS_COLD | 0.178 | +-0.2 V | 0.178 |
+| tt | 0.358 | 0.219 | +-0.2 V | 0.650 |
+| ss_cold | 0.482 | 0.178 | +-0.2 V | 0.178 |
 | ss_hot | 0.466 | 0.158 | +-0.78 V | 1.633 |
-| ff_hot | RELEASED_FF_HOT | 0.291 | +-0.2 V | 0.472 |
+| ff_hot | 0.386 | 0.291 | +-0.2 V | 0.472 |
+
+At the crossings of doc/crossings.rst the kept core gives 0.334 mV at ff, 1.32 V, -40 C (+-0.2 V), 0.165 mV at ff, 1.08 V, 105 C, 0.190 mV at ss_bcs and 0.279 mV at ff_wcs (`signoff sim tools/crossings.toml comp_kick` on commit f47032a).
 
 On the kept core, at commit f47032a, decision time at 1 mV is 0.621, 1.181, 1.087 and 0.469 ns (tt, ss_cold, ss_hot, ff_hot; 0.617, 1.202, 1.058 and 0.448 ns before). Noise is at most 0.280 mV rms (ff_hot), and the offset sigma is 2.17 and 3.42 mV at ss_cold and ss_hot (2.56 and 3.69 mV before, 30 fixed-seed samples).
