@@ -44,7 +44,7 @@ The table below gives each row of the specification with its figure, the worst o
 | setup_slack, slow corner, 5% derate | at least 0 ns | 0.126 ns | slow Liberty, CLK 55% high | OpenROAD flow, sar_flow |
 | hold_slack, fast corner, 5% derate | at least 0 ns | 0.157 ns | fast Liberty | OpenROAD flow, sar_flow |
 
-The kickback is taken with each comparator input on its array as nevo_latch wires it, every bit in its VCM state, against an equal front end whose comparator does not evaluate; it is largest at +-0.2 V (doc/notes/comp_kick_arrays.md). At +-0.78 V the preamplifier is still settling from its turn-on at the sampling instant when b9 is decided, and moves the top plates by up to 1.63 mV (ss_hot) with or without a decision; that settling is not kickback, and the converter rows carry it (doc/notes/comp_kick_full_scale.md). With the worst-corner SNDR of the model (59.05 dB, 9.52 effective bits) and the power at tt, the Walden figure of merit P / (2^ENOB fs) is 41 fJ per conversion step. The comparator's pair drains are shorted together during reset, so a decision does not depend on the one before; adc_dc converts the six codes around each b8 and b7 carry, where such a memory misses codes first, and gives every one of them its own code at every corner (doc/notes/comp_memory.md). signoff/comp_core.toml signs off the drawn core alone: DRC clean, LVS matched (68 devices), 2504.5 um2, and decision time at 1 mV on the extracted core of at most 1.202 ns over the four corners. doc/datasheet.rst gives every figure at every corner, doc/model.rst the model, doc/comp_core_extracted.rst the comparator rows on the schematic against the extracted core, and doc/crossings.rst the crossings of supply, temperature and passive corners, where the preamplifier misses two of its own rows (listed in signoff/pending).
+The kickback is taken with each comparator input on its array as nevo_latch wires it, every bit in its VCM state, against an equal front end whose comparator does not evaluate; it is largest at +-0.2 V (doc/notes/comp_kick_arrays.md). At +-0.78 V the preamplifier is still settling from its turn-on at the sampling instant when b9 is decided, and moves the top plates by up to 1.63 mV (ss_hot) with or without a decision; that settling is not kickback, and the converter rows carry it (doc/notes/comp_kick_full_scale.md). With the worst-corner SNDR of the model (59.05 dB, 9.52 effective bits) and the power at tt, the Walden figure of merit P / (2^ENOB fs) is 41 fJ per conversion step. The comparator's pair drains are shorted together during reset, so a decision does not depend on the one before; adc_dc converts the six codes around each b8 and b7 carry, where such a memory misses codes first, and gives every one of them its own code at every corner (doc/notes/comp_memory.md). signoff/comp_core.toml signs off the drawn core alone: DRC clean, LVS matched (68 devices), 2504.5 um2, and decision time at 1 mV on the extracted core of at most 1.181 ns over the four corners. doc/datasheet.rst gives every figure at every corner, doc/model.rst the model, doc/comp_core_extracted.rst the comparator rows on the schematic against the extracted core, and doc/crossings.rst the crossings of supply, temperature and passive corners, where the preamplifier misses two of its own rows (listed in signoff/pending).
 
 The project's own rows were met in the same run: conversion_inl at ff, 1.08 V, 105 C of 0.384 LSB (adc_dc, its carries in four runs), the sampling switches' tracking distortion at 5 MHz, -1 dBFS of at most -87.9 dBc (model), the front-end residue 0.066 LSB and top-plate parasitics 2.69% of the array (fe_linearity), the b9 and b8 step residue at the next CLKC rise 0.025 LSB with the DAC-bit clock gate in the path (dac_step), the largest bootstrap device voltage 1.586 V (boot_stress), a preamplifier gain of 4.12 to 5.28, a tail of 38 to 85 uA, an output common mode of at least 0.752 V and a time constant of at most 0.236 ns (preamp_op), and the logic's idle power of 0.048 mW (logic_idle). The logic draws 0.160 mW against its 0.1 mW share of the power budget after three recorded attempts (doc/attempts/), and stands in signoff/pending.
 
