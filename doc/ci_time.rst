@@ -539,3 +539,17 @@ The ``.ci/run`` of commit 8be2ddb, which changes documents and a test only,
 printed ``ci cpu time: 10187 s user, 66 s system`` (170.9 CPU-minutes) and
 ``ci wall time: 1649 s on 8 cores``, with the same verdicts and a
 spec/values.csv equal to that of 80eed1c.
+
+12 comp_kick on the arrays
+==========================
+
+comp_kick now holds two front ends on four arrays (1026 cap_cmim each, every
+one with its own internal node) and ten decisions. One run at ss_hot took
+9.5 minutes of user time alone (``signoff sim signoff/nevo_latch.toml
+comp_kick --corner ss_hot`` on commit f47032a), against 3.9 minutes for the
+bench on bare capacitors, so it has a 30-minute time-out. It was not profiled
+and nothing was cut. The ``.ci/run`` of commit 3a345e4 ran on a machine that
+carried up to eleven other simulations beside it. There adc_dc and adc_power
+ran out of their time-outs, and it printed ``ci cpu time: 24561 s user, 122 s
+system``, which that load inflates. No unloaded run of the redrawn core has
+been timed yet, so the budget of the bench table above is not measured for it.
